@@ -3,22 +3,25 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all wakeup test pytest signoff modes clean
+.PHONY: all wakeup test pytest signoff modes crossings clean
 
 all: wakeup
 
 include mk/seq.mk
+include mk/layout.mk
 
 # nodes that the whole-macro benches save for the device-voltage figure
 CELLS := $(wildcard ip/*.sp)
 SAVE_LIST := build/save/save_macro.sp
 
-$(SAVE_LIST): $(CELLS) $(SEQ_DIR)/ciera_seq.spice ciera_measure/savelist.py ciera_measure/devices.py
+# A cell that the configuration names with an extracted netlist is read from that netlist.
+$(SAVE_LIST): signoff/ciera.toml $(CELLS) $(SEQ_DIR)/ciera_seq.spice $(LAYOUT_DIR)/ciera_array.spice \
+		ciera_measure/savelist.py ciera_measure/devices.py
 	mkdir -p $(dir $@)
-	$(PYTHON) -m ciera_measure.savelist $@ $(CELLS) $(SEQ_DIR)/ciera_seq.spice
+	$(PYTHON) -m ciera_measure.savelist signoff/ciera.toml $@ $(CELLS) $(SEQ_DIR)/ciera_seq.spice
 
 .PHONY: build
-build: seq $(SAVE_LIST)
+build: seq $(SAVE_LIST) layout
 
 # wake-up at typical, the macro's main figure
 wakeup: build
@@ -38,6 +41,13 @@ signoff: build
 # mode changes while awake, outside CI
 modes: build
 	signoff run benches/modes/ciera_modes.toml
+
+# corner crossings and the weaker inductor, outside CI; both configurations run and print every row, and a miss in either fails the target
+crossings: build
+	status=0; \
+	signoff run benches/crossings/ciera_crossings.toml || status=1; \
+	signoff run benches/crossings/ciera_inductor.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,14 +1,22 @@
-CIERA rcouple: time-variant coupling resistance against the phase pull of two detuned cores
+CIERA rcouple: time-variant coupling resistance against a resistor-calibrated phase pull
 
 .include "benches/lib/iref_source.sp"
 .include "benches/lib/tank_noise.sp"
 
 * Core a runs at a higher bank code than core b, so b is the faster core and leads. The switch
-* gates sit at VDD, so R_eq falls steeply with VDD (about 33 ohm at 1.8 V, 120 ohm at 1.62 V).
-* The detuning follows VDD, so that the locked phase lands near 10 to 15 degrees, where a
-* tenth of a degree of phase error costs about 1% of the pull figure: codes 6 and 1 at 1.7 V
-* and above, codes 5 and 3 below.
-.param code_a={vdd > 1.7 ? 6 : 5} code_b={vdd > 1.7 ? 1 : 3}
+* gates sit at VDD, so R_eq moves by about five times over the corners. The detuning follows
+* VDD and VTANK so that the locked phase stays near 10 degrees, where both R_eq and the pull
+* are small-signal in the phase difference: codes 7 and 0 at ff_hot, 5 and 1 at tt, 4 and 3 at
+* ss_cold, 5 and 3 at ss_hot.
+.param corner_ff={vdd > 1.9} corner_tt={vdd > 1.7 && vdd <= 1.9}
+.param corner_ss_cold={vdd <= 1.7 && vtank > 1.0}
+.param code_a={corner_ff ? 7 : corner_tt ? 5 : corner_ss_cold ? 4 : 5}
+.param code_b={corner_ff ? 0 : corner_tt ? 1 : corner_ss_cold ? 3 : 3}
+
+* calibration resistors
+* Expected pull resistance at each corner. The three pairs sit at 0.6, 1 and 1.6 times it, so
+* the switch pair's phase falls well inside their range (about 6 to 16 degrees).
+.param r_expected={corner_ff ? 26 : corner_tt ? 40 : corner_ss_cold ? 150 : 90}
 
 * supplies
 VDD VDD 0 {vdd}
@@ -46,16 +54,16 @@ RB0 BB0 0 r={code_b-2*floor(code_b/2) == 1 ? 1e12 : 10k}
 RB0U BB0 VDD r={code_b-2*floor(code_b/2) == 1 ? 10k : 1e12}
 
 * the detuned pair, coupled by link 0-1
-XCA PA NA IBA BA2 BA1 BA0 VTUNE VG VDD VDD 0 ciera_core
-XCB PB NB IBB BB2 BB1 BB0 VTUNE VG VDD VDD 0 ciera_core
+XCA PA NA IBA BA2 BA1 BA0 VTUNE VG VDD 0 VDD 0 ciera_core
+XCB PB NB IBB BB2 BB1 BB0 VTUNE VG VDD 0 VDD 0 ciera_core
 XLA PA NA VTANK ciera_ind
 XLB PB NB VTANK ciera_ind
 
 * the same cores running alone, for their free-running frequencies
 * They sit on the ring's open links 1-2, 2-3 and 3-0, so that every core carries two links as in
 * the array. Their gate lines are grounded, so no channel couples them.
-XFA PFA NFA IBFA BA2 BA1 BA0 VTUNE VG VDD VDD 0 ciera_core
-XFB PFB NFB IBFB BB2 BB1 BB0 VTUNE VG VDD VDD 0 ciera_core
+XFA PFA NFA IBFA BA2 BA1 BA0 VTUNE VG VDD 0 VDD 0 ciera_core
+XFB PFB NFB IBFB BB2 BB1 BB0 VTUNE VG VDD 0 VDD 0 ciera_core
 XLFA PFA NFA VTANK ciera_ind
 XLFB PFB NFB VTANK ciera_ind
 
@@ -89,6 +97,37 @@ XNNFA NFA 0 tank_noise
 XNPFB PFB 0 tank_noise
 XNNFB NFB 0 tank_noise
 
+* calibration pair
+* The same two cores at the same codes, loaded like the switch pair, but coupled by plain
+* resistors between like nodes. These are bench references of exact value, not kit devices.
+* Each core's two links are open and end on VTANK. An open link's gate line is AC ground
+* through its decoupling, so the gate pins are grounded without a driver.
+.subckt pull_pair PA NA PB NB BA2 BA1 BA0 BB2 BB1 BB0 VTUNE VG VDD VTANK VSS r=50
+XIA IBA VDD VSS iref_source
+XDA IBA IBA VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XIB IBB VDD VSS iref_source
+XDB IBB IBB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCA PA NA IBA BA2 BA1 BA0 VTUNE VG VDD VSS VDD VSS ciera_core
+XCB PB NB IBB BB2 BB1 BB0 VTUNE VG VDD VSS VDD VSS ciera_core
+XLA PA NA VTANK ciera_ind
+XLB PB NB VTANK ciera_ind
+XRING PA PB VTANK VTANK NA NB VTANK VTANK VSS VSS VSS VSS VSS ciera_ring
+CWPA PA VSS 140f
+CWNA NA VSS 140f
+CWPB PB VSS 140f
+CWNB NB VSS 140f
+XNPA PA VSS tank_noise
+XNNA NA VSS tank_noise
+XNPB PB VSS tank_noise
+XNNB NB VSS tank_noise
+RCP PA PB {r}
+RCN NA NB {r}
+.ends pull_pair
+
+XCAL1 PA1 NA1 PB1 NB1 BA2 BA1 BA0 BB2 BB1 BB0 VTUNE VG VDD VTANK 0 pull_pair r={0.6*r_expected}
+XCAL2 PA2 NA2 PB2 NB2 BA2 BA1 BA0 BB2 BB1 BB0 VTUNE VG VDD VTANK 0 pull_pair r={r_expected}
+XCAL3 PA3 NA3 PB3 NB3 BA2 BA1 BA0 BB2 BB1 BB0 VTUNE VG VDD VTANK 0 pull_pair r={1.6*r_expected}
+
 * conductance table
 * A second ring, idle, with its link 0-1 driven like the first: its P switch is the same kit device
 * at the same gate level. SWC sweeps both terminals together, 1 mV apart.
@@ -103,8 +142,20 @@ set num_threads=1
 set filetype=binary
 
 save v(pa) v(na) v(pb) v(nb) v(pfa) v(nfa) v(pfb) v(nfb)
-tran 2p 60n 0 2p
++ v(pa1) v(na1) v(pb1) v(nb1) v(pa2) v(na2) v(pb2) v(nb2) v(pa3) v(na3) v(pb3) v(nb3)
+* Every pair has locked and settled by 20 ns at ss_cold, and a 5 ps step ceiling reads the
+* pull within 0.1 % of a 2 ps one at a third of the CPU time.
+tran 5p 30n 0 5p
 write rcouple_tran.raw v(pa) v(na) v(pb) v(nb) v(pfa) v(nfa) v(pfb) v(nfb)
++ v(pa1) v(na1) v(pb1) v(nb1) v(pa2) v(na2) v(pb2) v(nb2) v(pa3) v(na3) v(pb3) v(nb3)
+
+* calibration resistances, read back from the devices
+setplot new
+let resistance = vector(3)
+let resistance[0] = @r.xcal1.rcp[resistance]
+let resistance[1] = @r.xcal2.rcp[resistance]
+let resistance[2] = @r.xcal3.rcp[resistance]
+write rcouple_cal.raw resistance
 
 save v(swc) i(vswd) i(vsws)
 dc VSWC 0 2 0.01

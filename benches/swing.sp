@@ -42,7 +42,7 @@ XN3N xdut.n3 0 tank_noise
 .control
 set num_threads=1
 set filetype=binary
-tran 5p 100n 0 5p
+tran 5p 75n 0 10p
 write swing.raw
 .endc
 

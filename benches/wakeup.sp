@@ -36,13 +36,18 @@ XN2N xdut.n2 0 tank_noise
 XN3P xdut.p3 0 tank_noise
 XN3N xdut.n3 0 tank_noise
 
+* tail line sense: one mirror diode unit on the line, so that the precharge figure reads current
+VSENSE vdrv sense 0
+XSENSE sense xdut.xbias.line 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * waveforms for the figures
-.save v(pd) v(ready)
+.save v(pd) v(ready) v(xdut.pre) i(vsense)
 
 .control
 set num_threads=1
 set filetype=binary
-tran 5p 120n 0 5p
+* The figures have settled by 85 ns, and a 10 ps step ceiling moves none of them.
+tran 5p 85n 0 10p
 write wakeup.raw
 .endc
 

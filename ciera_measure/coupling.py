@@ -162,3 +162,44 @@ def rpull_ohm(phi_deg, f_free_a, f_free_b, f0, l_henry, amp_a=1.0, amp_b=1.0):
     spread = 2 * w / l_henry * abs(1 / (wa * wa) - 1 / (wb * wb))
     ratio = amp_b / amp_a + amp_a / amp_b
     return math.sin(math.radians(abs(phi_deg))) * ratio / spread
+
+
+def calibrated_pull_ohm(phi_deg, resistances, phases_deg):
+    """Coupling resistance read from resistor-coupled pairs at the switch pair's locked phase.
+
+    Each calibration pair runs at the same bank codes as the switch pair, coupled by a plain
+    resistance R between like nodes, and locks at its own phase. For a small detuning
+    sin(phi) = R C dw0, so R / sin(phi) is nearly constant; it is interpolated linearly in
+    sin(phi), which keeps what the formula misses (the pulled cores' amplitude and the wide
+    detuning) in the curve. The phase must lie inside the calibrated range, and sin(phi) must
+    rise with R. Phases carry the sign of the pair's lead, which must be the same everywhere.
+    """
+    resistances = np.asarray(resistances, dtype=float)
+    phases = np.asarray(phases_deg, dtype=float)
+    if resistances.ndim != 1 or resistances.shape != phases.shape or resistances.size < 2:
+        raise MeasureError("calibration needs matching lists of at least two points")
+    finite = np.isfinite(np.concatenate([resistances, phases, [phi_deg]]))
+    if not np.all(finite):
+        raise MeasureError("calibration input holds a non-finite value")
+    if np.any(resistances <= 0):
+        raise MeasureError("calibration resistances must be positive")
+    signs = np.sign(np.append(phases, phi_deg))
+    if np.any(signs == 0) or np.any(signs != signs[0]):
+        raise MeasureError("calibration and switch pairs do not lead the same way")
+    if np.any(np.abs(phases) >= 90) or abs(phi_deg) >= 90:
+        raise MeasureError("a locked phase of 90 degrees or more gives no usable pull")
+
+    order = np.argsort(resistances)
+    resistances = resistances[order]
+    pulls = np.sin(np.radians(np.abs(phases[order])))
+    if np.any(np.diff(resistances) <= 0):
+        raise MeasureError("calibration repeats a resistance")
+    if np.any(np.diff(pulls) <= 0):
+        raise MeasureError("calibration phase does not rise with resistance")
+
+    pull = math.sin(math.radians(abs(phi_deg)))
+    if not pulls[0] <= pull <= pulls[-1]:
+        raise MeasureError(f"phase {phi_deg:.2f} deg lies outside the calibrated range "
+                           f"{np.degrees(np.arcsin(pulls[0])):.2f} to "
+                           f"{np.degrees(np.arcsin(pulls[-1])):.2f} deg")
+    return float(pull * np.interp(pull, pulls, resistances / pulls))

@@ -1,4 +1,6 @@
-"""Wake-up figures: READY time, amplitude and phase at READY, lock and device voltage."""
+"""Wake-up figures: READY time, amplitude, phase and frequency at READY, precharge, lock and device voltage."""
+
+import numpy as np
 
 from ciera_measure import bench, waveform
 from ciera_measure.devices import device_terminals, vmax_v
@@ -7,6 +9,9 @@ from ciera_measure.errors import MeasureError
 CORES = 4
 FINAL_NS = 10.0
 READY_HALF_WINDOW_NS = 1.0
+# the tail line is read as the mirror takes it over, after PRE's switching edges
+PRECHARGE_DELAY_NS = 0.5
+PRECHARGE_WINDOW_NS = 2.0
 
 # a core counts as locked when it runs at this share of the largest amplitude,
 # at core 0's frequency and within this phase of core 0
@@ -28,6 +33,33 @@ def release_and_ready(t, waves, vdd):
     if rises.size == 0:
         raise MeasureError("READY never rose after PD fell")
     return released[0], rises[0]
+
+
+def precharge_end(t, waves, vdd, released):
+    """First fall of PRE after the release."""
+    falls = waveform.crossings(t, waves["xdut.pre"], vdd / 2, rising=False)
+    falls = falls[falls > released]
+    if falls.size == 0:
+        raise MeasureError("PRE never fell after PD fell")
+    return falls[0]
+
+
+def precharge_error_pct(t, sense, t_fall, start, stop):
+    """Tail current as the mirror takes the line over from the precharge, against its final value, in percent."""
+    begin = t_fall + PRECHARGE_DELAY_NS * 1e-9
+    before = bench.time_mean(t, sense, begin, begin + PRECHARGE_WINDOW_NS * 1e-9)
+    final = bench.time_mean(t, sense, start, stop)
+    if not final or np.sign(before) != np.sign(final):
+        raise MeasureError("the tail sense current is zero or changes sign")
+    return abs(before / final - 1) * 100
+
+
+def frequency_error_ppm(t, core, t_ready, start, stop):
+    """Frequency around READY against the final frequency, in ppm."""
+    half = READY_HALF_WINDOW_NS * 1e-9
+    at_ready = waveform.frequency(t, core, t_ready - half, t_ready + half)
+    final = waveform.frequency(t, core, start, stop)
+    return abs(at_ready / final - 1) * 1e6
 
 
 def locked_count(t, cores, start, stop):
@@ -80,6 +112,15 @@ def body():
         figures.put("amp_err_pct", lambda: amplitude_error_pct(t, cores, t_ready, start, stop))
         figures.put("phase_ready_deg",
                     lambda: waveform.worst_phase_deg(t, cores, t_ready - half, t_ready + half))
+        figures.put("freq_ready_ppm",
+                    lambda: frequency_error_ppm(t, cores[0], t_ready, start, stop))
+
+    def precharge():
+        t_fall = precharge_end(t, waves, vdd, timing["release"])
+        return precharge_error_pct(t, waves["i(vsense)"], t_fall, start, stop)
+
+    if "release" in timing:
+        figures.put("precharge_err_pct", precharge)
     figures.put("phase_ss_deg", lambda: waveform.worst_phase_deg(t, cores, start, stop))
     figures.put("f_ghz", lambda: waveform.frequency(t, cores[0], start, stop) / 1e9)
     figures.put("locked_cores", lambda: locked_count(t, cores, start, stop))

@@ -27,8 +27,8 @@ Plan review
      - serious
      - PRE stays high two edges after CEN. A switched diode replica fed with 3 mA copied from IREF
        charges the enabled tail gates.
-     - wakeup at every corner and in mismatch: amp_err_pct 5.5 % at worst (ss_cold sample 5), four
-       cores locked.
+     - wakeup at every corner and in mismatch (CI): amp_err_pct 1.00 % at worst (ss_cold sample 5),
+       four cores locked.
    * - 2
      - CORES change without precharge
      - ss_cold, one core to four while awake: three grounded tail gates pulled the line down and
@@ -36,28 +36,29 @@ Plan review
      - serious
      - A CORES change drops READY, raises PRE, applies the new enables at the next edge and repeats
        the count. One registered copy of CORES feeds both the change detector and the enables.
-     - ``make modes`` at tt (CORES 1 to 4, 4 to 1, 1 to 2, 2 to 4, and a 3 ns PD pulse), judged
-       against the wake-up limits: worst 51.8 ns to READY, 0.49 % and 0.09 deg at READY.
+     - ``make modes`` at tt, ss_cold and ff_hot (CORES 1 to 4, 4 to 1, 1 to 2, 2 to 4, and a 3 ns PD
+       pulse), judged against the wake-up limits: worst 52.2 ns to READY, 0.53 % and 0.44 deg at
+       READY (ss_cold).
    * - 3
      - Varactor step outside the VTUNE range
      - ss_cold: with its gate on the tank, the varactor needed VTUNE above 1.95 V.
      - serious
      - The varactor is coupled through 3.65 pF of MIM and its gates are biased at VG, about VDD/3.
-     - tuning at every corner, five VTUNE points a code: least overlap 26.8 MHz (ss_cold).
+     - tuning at every corner, five VTUNE points a code (CI): least overlap 27.8 MHz (ss_cold).
    * - 4
      - Ring gate ripple above the device limit
      - ff_hot: the P and N switches' channel charge adds at 2 f0 and lifts a gate line at 1.98 V.
      - serious
      - Each gate line has 5 pF of local MIM, a 300 ohm series resistor and a bleeder that holds it
        about 30 mV below VDD. Kit buf_16 cells drive the lines.
-     - swing and wakeup vmax_v: 1.90 V at tt. At ff_hot the row is open at 2.10 V, set by other
-       switching steps, not by the ring's gate lines.
+     - swing and wakeup vmax_v (CI): 1.93 V at tt. At ff_hot the row is open at 2.06 V, set by the
+       bias block's logic lines, not by the ring's gate lines.
    * - 5
      - Clock into power-down current
      - ff_hot, PD held, CLK running: a gating latch or port buffer takes 3 to 10 uA.
      - serious
      - One kit and2b cell is the only cell on CLK.
-     - pdcur at ff_hot with CLK running: ipd_ua 0.14.
+     - pdcur at ff_hot with CLK running (CI): ipd_ua 0.57.
    * - 6
      - Ideal IREF source in power-down
      - An ideal 50 uA source drives the opened pin to about 16 V.
@@ -82,21 +83,21 @@ Plan review
      - Biased full-size dummies cost 16 mW; unbiased ones detune core 0.
      - moderate
      - Dummy pairs of the buffer's size on cores 1 to 3, each with a 0.3 mA tail enabled with its core.
-     - phase_ss_deg 0.38 deg at worst (ss_cold) and power 26.7 mW at tt.
+     - phase_ss_deg 0.48 deg at worst (ss_cold sample 1) and power 26.9 mW at tt (CI).
    * - 10
      - Coupling check at the wrong amplitude
      - ss_cold: R_eq taken from in-phase waveforms is 20 to 43 % off.
      - moderate
      - R_eq is taken from the detuned pair's own waveforms, and both amplitudes are printed.
-     - rcouple. The row is still open (see case C below).
+     - rcouple at every corner: amplitudes 485 to 539 mV with phi 9.4 to 11.4 deg (see case C
+       below).
    * - 11
      - CPU time understated
      - trrandom's breakpoints cost four times the points at a 5 ps step.
      - moderate
-     - A 40 ps noise step, scaled to keep 4kT/R_p at f0. A 50 ps step coincides with the clock's
-       breakpoints and stopped ngspice on "timestep too small".
-     - One wake-up run takes about 5.5 minutes of one core at tt. The whole CI took 47 minutes on
-       eight cores, above the 30 minute aim.
+     - An 80 ps noise step, scaled to keep 4kT/R_p at f0. A 50 ps step coincides with the clock's
+       breakpoints and stopped ngspice on "timestep too small"; 40 and 80 ps do not.
+     - One 85 ns wake-up run takes about 4 minutes of one core at tt. The CI time is finding 13.
    * - 12
      - READY is a timed flag
      - IREF absent at PD release: READY still rises at the tenth edge.
@@ -132,9 +133,8 @@ Second review of the plan
      - serious
      - Each core holds its varactor gates at VG through a switch until its CEN rises, and PRE adds a
        50 ohm divider so that VG settles within one clock period.
-     - Project rows device_voltage_wake_vtune and device_voltage_vtune at ff_hot, VTUNE at 0 and
-       VDD: open at 2.13 V, now set by the varactor well's feed and the bias block's switching
-       steps rather than by the varactor gate.
+     - Project row device_voltage_wake_vtune at ff_hot, VTUNE at 0 and VDD, wake-up into steady
+       state: open at 2.06 V (CI), set by the bias block's logic lines rather than by the varactor.
 
 First runs of the whole macro
 -----------------------------
@@ -170,5 +170,109 @@ First runs of the whole macro
        common-mode current met a common-mode resonance near 2 f0 with uncoupled inductor halves.
      - moderate
      - Inductor halves coupled with k = 0.8, the fundamental's phase in place of zero crossings, and
-       the exact two-tank pull formula. 19.9 % at tt and 22.7 % at ff_hot against 15 %.
-     - rcouple. The row stays open after three recorded attempts (doc/failures.md).
+       the exact two-tank pull formula left 19.9 % at tt and 22.7 % at ff_hot. The pull formula
+       itself read 8 % high on a plain resistor, so the pull is now calibrated on three
+       resistor-coupled pairs at the switch pair's codes, with phi near 10 degrees. The row judges
+       reff_ohm, which keeps the 2 f0 and 3 f0 differences that the switch's own current raises on
+       the tanks and that equation 5.15 drops.
+     - rcouple at every corner (signoff sim): agree_pct 2.2 to 6.7 %, where R_eq alone reads 4 to
+       19 % low against the calibrated pull (design failures, "Coupling check 57 % off").
+
+Review of the first cut and of the layout step
+----------------------------------------------
+
+The landed first cut and the plan's layout section were reviewed again, with the first cut's CI run and its
+wake-up waveforms. The state of each finding after the corner work is below. Figures marked CI come from the
+clean-clone `.ci/run` recorded in the README, on the schematic benches with the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - 13
+     - CI does not fit two cores
+     - The clean-clone CI took 49.5 minutes and 351 CPU-minutes on eight cores, about 175 minutes on two.
+     - serious
+     - Every corner, sample and row kept. The wake-up run ends at 85 ns with a 10 ps step ceiling, the
+       swing run at 75 ns with 10 ps, the tuning schedule is 654 ns (its 5 ps ceiling kept, because 10 ps
+       reads every code 0.1 % low), wakeup_vtune carries the VTUNE-end device voltage through steady state
+       so swing_vtune is gone, the tank noise step is 80 ps, and rcouple runs 30 ns. Our extraction of the
+       array merges parallel fingers (189 MOSFETs against 1,548).
+     - `.ci/run` under `time` on a clean clone: 128 CPU-minutes, 22 minutes on eight cores. The 85 ns wake-up read amp_err_pct 0.62 % against 0.88 % and freq_ready_ppm 353 against 513
+       for the 120 ns, 5 ps run at ss_cold; the other wake-up figures agreed.
+   * - 14
+     - Save list breaks on the extracted array
+     - First extracted wake-up at tt: the save list names the schematic's hierarchy, and the flat
+       extracted netlist has none of it, so vmax_v fails.
+     - serious
+     - The save list is built from the netlists that the benches simulate: a cell that the configuration
+       names with an extracted netlist is read from it, and a missing one fails the build.
+     - Unit tests of the save list on an extracted netlist. No bench runs the extraction yet, because the
+       models configuration still runs the schematic array (array_layout in the pending list).
+   * - 15
+     - Ring decoupling MIMs beyond the generator
+     - The generator draws cap_mim_m3_1 up to 30 um a side; one 50 um unit cannot be drawn.
+     - moderate
+     - Four 25 um units a link. The varactor well's 2 pF decoupling is two 22.63 um units for the same reason.
+     - LVS of the drawn array matches (signoff/ciera_array.toml, CI).
+   * - 16
+     - Outside wires lose their load, tuning margin smaller
+     - The array's estimated 60 fF a node stood for the outside runs; extracted, they carry nothing.
+     - moderate
+     - Outside loads in ciera_top and the tuning bench, with the buffer's and dummies' input pairs in the
+       tuning bench.
+     - The drawn tank nodes hold 572 to 585 fF, about 256 fF of it Magic's metal 4 to metal 3 term over
+       the MIM plates and about 235 fF routing, against 210 fF planned. The extracted array runs 7.6 %
+       below the schematic at tt (array bench, 2.282 GHz against 2.469 GHz), so the fixed MIM must be
+       trimmed before the benches move to the extraction. Open.
+   * - 17
+     - VG set wrong during PRE, frequency drifts after READY
+     - ss_cold: VG at 0.385 V against 0.54 V when PRE fell, core 0 0.31 % off its final frequency at READY.
+     - moderate
+     - Both dividers are three equal units of the same poly, each fed by a PMOS at the same current
+       density. The fast one is a copy at 1/76 of the resistance on a tap switch with charge dummies, and it
+       holds VG from PD's fall to READY, so the varactor gates finish settling before READY rather than
+       before CEN.
+     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 315 ppm at worst over the corners (ss_cold) and 554 ppm in the eight ss_cold samples (CI).
+   * - 18
+     - Precharge error sets the amplitude error
+     - ss_cold: the tail line 20 % low when PRE fell, amp_err_pct 5.0 to 5.5 %.
+     - moderate
+     - Cascodes put the PMOS mirror, the NMOS copy and the replica at matched drain voltages, and the
+       line switch is a 200 um NMOS with a half-size dummy that takes back its charge.
+     - Rows precharge and precharge_mismatch (5 %): 1.43 % at worst over the corners (ss_hot) and 2.77 % in the samples (ss_cold sample 5) (CI). amp_err_pct 0.62 % at ss_cold and 1.00 % in the samples (CI).
+   * - 19
+     - Switching steps above the supply
+     - ff_hot: the IREF pin at 2.10 V, VDDW at 2.10 V, CEN0 at 2.05 V.
+     - serious
+     - The IREF isolation NMOS closes two gate delays after the PMOS. The cores' well and bank-logic
+       bleeders are PMOS devices turned on as PD falls, and the well has 2 pF of decoupling. The start kick
+       is driven from VDDL. The fast VG string is lifted by an NMOS before its PMOS closes.
+     - device_voltage rows at ff_hot: 2.058 V (CI), from 2.13 V. Still open: bumps of 5 to 80 mV on the
+       bias block's logic lines (design failures, "Device voltage at ff_hot (open)").
+   * - 20
+     - Pull check biased at large detuning
+     - tt: the pull formula read 8 % high on a plain resistor at 12 % detuning.
+     - moderate
+     - Three resistor-coupled pairs at the switch pair's codes calibrate sin(phi) against R, with phi near
+       10 degrees at every corner. The row judges reff_ohm, the resistance over the whole cycle, because the
+       switch's own current raises 2 f0 and 3 f0 differences on the tanks that g(t) mixes back to the
+       fundamental and that equation 5.15 drops. R_eq of equation 5.15 reads 19 % low at ss_cold, where the
+       switch conducts only near the troughs, and 15 % low at ff_hot, where it conducts for most of the
+       cycle, while reff_ohm reads 7 % and 3 % high.
+     - coupling_resistance at every corner: 2.2 to 6.6 % (6.6 % at ss_hot) (CI).
+   * - 21
+     - Inductor coupling assumed, not stated
+     - ciera_ind couples its halves with k = 0.8, which sets the common-mode inductance and the ring's
+       2 f0 behaviour.
+     - moderate
+     - Wake-up and rcouple once at k = 0.5 and Q = 8 (`make crossings`).
+     - At tt with k = 0.5 and Q = 8 the cores still lock (0.55 deg at READY, 46.8 ns), but the switch
+       pulls like 151 ohm (reff_ohm 140 ohm) against 39 ohm with k = 0.8, while R_eq of equation 5.15
+       stays at 41 ohm. The datasheet, not written yet, must give k as a requirement.

@@ -1,5 +1,5 @@
 * ciera_core: NMOS cross-coupled LC core with capacitor bank and varactor
-.subckt ciera_core P N TAIL B2 B1 B0 VTUNE VG CEN VDD VSS
+.subckt ciera_core P N TAIL B2 B1 B0 VTUNE VG CEN SLEEP VDD VSS
 
 * cross-coupled pair
 * 240/0.15: loop gain above 4 at ss_hot, and a V_GS low enough to keep the
@@ -29,17 +29,29 @@ XCFN2 N VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
 * so the switch gate is fed through a series resistor and bled to VSS while VG is up.
 * This sets it about 0.2 V below VDD at ff_hot, which keeps gate to plate under 1.98 V.
 
-* Bank logic supply and varactor well. Each sits 50 to 100 mV below VDD while VG is up,
-* held there by a bleeder, so that no node which picks up the tank's ripple rests at VDD
+* Bank logic supply and varactor well. Each sits 50 to 100 mV below VDD while the macro is
+* awake, held there by a bleeder, so that no node which picks up the tank's ripple rests at VDD
 * while VDD is 1.98 V. In power-down the bleeders are off and both sit at VDD.
-* 2 kohm feed and 31 kohm bleeder, about 30 uA each; 0.46 pF holds VDDL still
+* The bleeders turn on as PD falls, a clock period before VG rises. The varactor gates follow
+* VG, and their rise kicked a well that still sat at VDD to 2.10 V at ff_hot.
+* Each bleeder is a PMOS to VSS below its resistor, so that the edge that turns it on pulls its
+* node down. An NMOS there lifted its drain above VDD.
+* 2 kohm feed and 31 kohm bleeder, about 30 uA; 0.46 pF holds VDDL still
 XRDL VDD VDDL VSS sky130_fd_pr__res_high_po_0p35 l=2
 XRDB VDDL KL VSS sky130_fd_pr__res_high_po_0p35 l=30
-XBLL KL VG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBLL VSS SLEEP KL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCDL VDDL VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XRDW VDD VDDW VSS sky130_fd_pr__res_high_po_0p35 l=2
-XRWB VDDW KW VSS sky130_fd_pr__res_high_po_0p35 l=30
-XBLW KW VG VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 1.5 kohm feed and 16 kohm bleeder settle the well in about 3 ns with its 2 pF
+* The feed is 0.51 um long, because at the kit's 0.5 um the generator draws a 0.34 um body, under
+* the 0.35 um poly resistor width that Magic's rules check (P+ poly.1a).
+XRDW VDD VDDW VSS sky130_fd_pr__res_high_po_0p35 l=0.51
+XRWB VDDW KW VSS sky130_fd_pr__res_high_po_0p35 l=15
+XBLW VSS SLEEP KW VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 pF, ten times the varactors' gate to well capacitance, keeps the gates' rise to VG under
+* the bleeder's drop
+* two 22.63 um units, because the kit's generator draws a MIM up to 30 um a side
+XCDW0 VDDW VSS sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
+XCDW1 VDDW VSS sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
 
 * bit 0
 * 8.35 um unit: about 2% step near 2.44 GHz
@@ -150,10 +162,17 @@ XHP HOLD CEN VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd
 XBVP VP HOLD VG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XBVN VN HOLD VG VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* Start kick. Every core is kicked the same way by its own CEN edge, about 10 mV on P,
+* Start kick. Every core is kicked the same way by its own enable edge, about 10 mV on P,
 * so the cores start in phase instead of from their own noise. The cap from N to VSS
 * keeps the two sides' loads equal.
-XKICK CEN P sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* The kick is driven from VDDL, low while the core runs. On CEN itself the tank's ripple lifted
+* the line 70 mV above VDD at ff_hot.
+XKBN KICKB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKBP KICKB HOLD VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8/0.15: about 200 ohm, so the kick cap's ripple stays near 30 mV
+XKDN KICK KICKB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XKDP KICK KICKB VDDL VDDL sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XKICK KICK P sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XKBAL N VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 .ends ciera_core

@@ -1,7 +1,7 @@
 * CIERA coupling ring: like-node switches between adjacent cores
 .subckt ciera_ring P0 P1 P2 P3 N0 N1 N2 N3 G01 G12 G23 G30 VSS
 
-* W/L = 800 keeps the coupling under 200 ohm at ss_cold (R_eq 142 ohm, 165 ohm by phase pull),
+* W/L = 800 keeps the coupling under 200 ohm at ss_cold (150 ohm over the cycle, 141 ohm by calibrated phase pull),
 * where the gate sits at 1.59 V and the lvt switch conducts only around the tank's trough.
 * W/L = 300 gave an R_eq of about 410 ohm there. 24 fingers of 5 um.
 
@@ -27,21 +27,35 @@ XM30N N3 L30 N0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18
 * about 30 mV across the series resistor and a buf_16 driver (265 ohm), and the ripple stays under
 * 10 mV on top of that. A buf_2 driver (2.4 kohm) would drop 140 mV and cost R_eq at ss_cold.
 * series 300 ohm
-XRS01 G01 L01 VSS sky130_fd_pr__res_high_po w=5.73 l=4
-XRS12 G12 L12 VSS sky130_fd_pr__res_high_po w=5.73 l=4
-XRS23 G23 L23 VSS sky130_fd_pr__res_high_po w=5.73 l=4
-XRS30 G30 L30 VSS sky130_fd_pr__res_high_po w=5.73 l=4
+* The fixed-width names are the ones that the kit's layout generator draws and Magic extracts.
+XRS01 G01 L01 VSS sky130_fd_pr__res_high_po_5p73 l=4
+XRS12 G12 L12 VSS sky130_fd_pr__res_high_po_5p73 l=4
+XRS23 G23 L23 VSS sky130_fd_pr__res_high_po_5p73 l=4
+XRS30 G30 L30 VSS sky130_fd_pr__res_high_po_5p73 l=4
 
 * bleeder 36 kohm, 50 uA while the link is on
-XRB01 L01 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=75
-XRB12 L12 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=75
-XRB23 L23 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=75
-XRB30 L30 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=75
+XRB01 L01 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
+XRB12 L12 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
+XRB23 L23 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
+XRB30 L30 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
 
-* decoupling about 5 pF, under 10 mV of ripple at 1 mA and 4.9 GHz
-XC01 L01 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC12 L12 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC23 L23 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC30 L30 VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* decoupling 5 pF a line in four 25 um units, under 10 mV of ripple at 1 mA and 4.9 GHz
+* The kit's generator draws a MIM up to 30 um a side, so each line gets four units.
+XC01A L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC01B L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC01C L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC01D L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC12A L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC12B L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC12C L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC12D L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC23A L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC23B L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC23C L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC23D L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC30A L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC30B L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC30C L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC30D L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .ends ciera_ring

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from ciera_measure import MeasureError, rcouple
-from ciera_measure.coupling import fundamental, reff_ohm, req_ohm, rpull_ohm, switch_conductance
+from ciera_measure.coupling import (calibrated_pull_ohm, fundamental, reff_ohm, req_ohm, rpull_ohm,
+                                    switch_conductance)
 
 F0 = 2.44e9
 TABLE_V = np.linspace(0.0, 2.0, 2001)
@@ -157,6 +158,57 @@ def test_rpull_refuses(args):
         rpull_ohm(*args)
 
 
+CAL_OHM = [24.0, 40.0, 64.0]
+
+
+def cal_phase(r, curve=0.0):
+    # sin(phi) = R / 230 ohm, bent upward by a fraction R / curve when curve is set
+    bend = 1 + r / curve if curve else 1.0
+    return math.degrees(math.asin(r / 230.0 * bend))
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1)])
+def test_calibrated_pull_on_a_linear_law(order):
+    phases = [cal_phase(r) for r in CAL_OHM]
+    resistances = np.array(CAL_OHM)[order]
+    phases = np.array(phases)[order]
+    for r in (50.0, 30.0, 64.0):
+        assert calibrated_pull_ohm(cal_phase(r), resistances, phases) == pytest.approx(r, rel=1e-9)
+
+
+def test_calibrated_pull_follows_a_bent_curve():
+    # a 16 % bend over the range, which the formula alone would read as 1/(1 + R/400)
+    phases = [cal_phase(r, curve=400.0) for r in CAL_OHM]
+    for r in (30.0, 50.0, 60.0):
+        assert calibrated_pull_ohm(cal_phase(r, curve=400.0), CAL_OHM, phases) == pytest.approx(
+            r, rel=2e-3)
+
+
+def test_calibrated_pull_when_core_a_leads():
+    phases = [-cal_phase(r) for r in CAL_OHM]
+    assert calibrated_pull_ohm(-cal_phase(50.0), CAL_OHM, phases) == pytest.approx(50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("phi, resistances, phases", [
+    (10.0, [40.0], [10.0]),
+    (10.0, [24.0, 40.0], [6.0, 10.0, 16.0]),
+    (5.0, CAL_OHM, [6.0, 10.0, 16.0]),
+    (17.0, CAL_OHM, [6.0, 10.0, 16.0]),
+    (10.0, CAL_OHM, [6.0, 16.0, 10.0]),
+    (10.0, [24.0, 40.0, 40.0], [6.0, 10.0, 16.0]),
+    (10.0, [0.0, 40.0, 64.0], [6.0, 10.0, 16.0]),
+    (10.0, CAL_OHM, [6.0, -10.0, 16.0]),
+    (-10.0, CAL_OHM, [6.0, 10.0, 16.0]),
+    (10.0, CAL_OHM, [6.0, 10.0, 95.0]),
+    (float("nan"), CAL_OHM, [6.0, 10.0, 16.0]),
+    (10.0, [24.0, float("nan"), 64.0], [6.0, 10.0, 16.0]),
+    (10.0, CAL_OHM, [6.0, float("inf"), 16.0]),
+])
+def test_calibrated_pull_refuses(phi, resistances, phases):
+    with pytest.raises(MeasureError):
+        calibrated_pull_ohm(phi, resistances, phases)
+
+
 @pytest.mark.parametrize("phi", [12.0, -12.0])
 def test_fundamental_phase_ignores_harmonics(phi):
     # a third harmonic of 3% on one core only moves its crossings by about a degree
@@ -205,21 +257,33 @@ def write_raw(path, names, columns):
     path.write_bytes(("\n".join(head) + "\n").encode() + table.astype("<f8").tobytes())
 
 
+def pair_columns(t, phi, detune):
+    w = 2 * np.pi * F0
+    half = math.radians(phi) / 2
+    p_a = 1.0 + 0.5 * np.cos(w * t - half)
+    p_b = 1.0 + 0.5 * np.cos(w * t + half)
+    return [p_a, 2 - p_a, p_b, 2 - p_b]
+
+
 @pytest.mark.parametrize("faster", ["b", "a"])
 def test_post_script_on_a_known_pair(tmp_path, monkeypatch, capsys, faster):
     r = 100.0
+    cal = [60.0, 100.0 * 1.02, 160.0]
     detune = 60e6 if faster == "b" else -60e6
-    phi = math.copysign(pull_case(r=r, detune=abs(detune)), detune)
-    t = np.arange(0, 60e-9, 2e-12)
-    w = 2 * np.pi * F0
-    half = math.radians(phi) / 2
-    pa = 1.0 + 0.5 * np.cos(w * t - half)
-    pb = 1.0 + 0.5 * np.cos(w * t + half)
+
+    def locked_phase(resistance):
+        return math.copysign(pull_case(r=resistance, detune=abs(detune)), detune)
+
+    t = np.arange(0, 40e-9, 2e-12)
     pfa = 1.0 + 0.5 * np.cos(2 * np.pi * (F0 - detune / 2) * t)
     pfb = 1.0 + 0.5 * np.cos(2 * np.pi * (F0 + detune / 2) * t)
+    columns = [t] + pair_columns(t, locked_phase(r), detune) + [pfa, 2 - pfa, pfb, 2 - pfb]
     names = ["time", "v(pa)", "v(na)", "v(pb)", "v(nb)", "v(pfa)", "v(nfa)", "v(pfb)", "v(nfb)"]
-    write_raw(tmp_path / "rcouple_tran.raw", names,
-              [t, pa, 2 - pa, pb, 2 - pb, pfa, 2 - pfa, pfb, 2 - pfb])
+    for index, resistance in enumerate(cal, start=1):
+        columns += pair_columns(t, locked_phase(resistance), detune)
+        names += [f"v(pa{index})", f"v(na{index})", f"v(pb{index})", f"v(nb{index})"]
+    write_raw(tmp_path / "rcouple_tran.raw", names, columns)
+    write_raw(tmp_path / "rcouple_cal.raw", ["resistance"], [np.array(cal)])
     sweep = np.linspace(0, 2, 201)
     current = np.full_like(sweep, -1e-3 / r)
     write_raw(tmp_path / "rcouple_dc.raw", ["v(v-sweep)", "v(swc)", "i(vswd)", "i(vsws)"],
@@ -231,8 +295,36 @@ def test_post_script_on_a_known_pair(tmp_path, monkeypatch, capsys, faster):
     figures = {name: float(value) for name, value in figures.items()}
     assert figures["req_ohm"] == pytest.approx(r, rel=1e-6)
     assert figures["r0_ohm"] == pytest.approx(r, rel=1e-6)
-    assert figures["rpull_ohm"] == pytest.approx(r, rel=2e-3)
-    assert figures["agree_pct"] < 0.2
-    assert figures["phase_deg"] == pytest.approx(phi, abs=0.01)
-    assert figures["amp_a_mv"] == pytest.approx(500.0, rel=1e-3)
     assert figures["reff_ohm"] == pytest.approx(r, rel=1e-6)
+    assert figures["rpull_ohm"] == pytest.approx(r, rel=2e-3)
+    assert figures["rformula_ohm"] == pytest.approx(r, rel=2e-3)
+    assert figures["agree_pct"] < 0.2
+    assert figures["agree_req_pct"] < 0.2
+    assert abs(figures["formula_bias_pct"]) < 0.2
+    assert figures["phase_deg"] == pytest.approx(locked_phase(r), abs=0.01)
+    assert figures["amp_a_mv"] == pytest.approx(500.0, rel=1e-3)
+    assert figures["cal2_ohm"] == pytest.approx(102.0)
+    assert figures["cal3_phase_deg"] == pytest.approx(locked_phase(160.0), abs=0.01)
+
+
+def test_post_script_refuses_a_phase_outside_the_calibration(tmp_path, monkeypatch, capsys):
+    t = np.arange(0, 40e-9, 2e-12)
+    names = ["time"] + [f"v({node})" for node in ("pa", "na", "pb", "nb")]
+    columns = [t] + pair_columns(t, 20.0, 60e6)
+    names += ["v(pfa)", "v(nfa)", "v(pfb)", "v(nfb)"]
+    pfa = 1.0 + 0.5 * np.cos(2 * np.pi * (F0 - 30e6) * t)
+    pfb = 1.0 + 0.5 * np.cos(2 * np.pi * (F0 + 30e6) * t)
+    columns += [pfa, 2 - pfa, pfb, 2 - pfb]
+    for index, phi in enumerate([6.0, 10.0, 16.0], start=1):
+        columns += pair_columns(t, phi, 60e6)
+        names += [f"v(pa{index})", f"v(na{index})", f"v(pb{index})", f"v(nb{index})"]
+    write_raw(tmp_path / "rcouple_tran.raw", names, columns)
+    write_raw(tmp_path / "rcouple_cal.raw", ["resistance"], [np.array([60.0, 100.0, 160.0])])
+    sweep = np.linspace(0, 2, 201)
+    current = np.full_like(sweep, -1e-5)
+    write_raw(tmp_path / "rcouple_dc.raw", ["v(v-sweep)", "v(swc)", "i(vswd)", "i(vsws)"],
+              [sweep, sweep, current, current])
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert rcouple.main() == 1
+    assert capsys.readouterr().out == ""

@@ -4,7 +4,8 @@ import pytest
 from ciera_measure import MeasureError, bench
 from ciera_measure.modes import events
 from ciera_measure.swing import power_mw
-from ciera_measure.wakeup import amplitude_error_pct, locked_count, release_and_ready
+from ciera_measure.wakeup import (amplitude_error_pct, frequency_error_ppm, locked_count,
+                                  precharge_end, precharge_error_pct, release_and_ready)
 
 F0 = 2.44e9
 VDD = 1.8
@@ -122,3 +123,58 @@ def test_two_pins_changing_together_are_one_event():
              "cores0": step(t, 70e-9) - step(t, 150e-9)}
     found = [(round(when * 1e9), code, label) for when, code, label in events(t, waves, VDD)]
     assert found == [(5, 0, "release_1"), (70, 1, "1to2"), (150, 2, "2to4")]
+
+
+def chirped(t, t_step, offset):
+    # core 0 runs offset (relative) above F0 until t_step, then at F0
+    f = np.where(t < t_step, F0 * (1 + offset), F0)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))))
+    return np.sin(phase)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_frequency_at_ready_reads_both_signs(offset):
+    t = time_axis()
+    core = chirped(t, 40e-9, offset)
+    assert frequency_error_ppm(t, core, 30e-9, 50e-9, 60e-9) == pytest.approx(2000, rel=0.05)
+
+
+def test_frequency_at_ready_settled_reads_zero():
+    t = time_axis()
+    core = chirped(t, 20e-9, 2e-3)
+    assert frequency_error_ppm(t, core, 30e-9, 50e-9, 60e-9) < 50
+
+
+def test_frequency_at_ready_without_oscillation_fails():
+    t = time_axis()
+    with pytest.raises(MeasureError):
+        frequency_error_ppm(t, np.zeros_like(t), 30e-9, 50e-9, 60e-9)
+
+
+@pytest.mark.parametrize("level", [0.9, 1.1])
+def test_precharge_error_reads_both_signs(level):
+    t = time_axis()
+    pre = VDD - step(t, 25e-9, level=VDD)
+    # tail sense at level times its final value as PRE falls, settling from 30 ns to 40 ns
+    sense = 50e-6 * np.interp(t, [0, 30e-9, 40e-9, t[-1]], [level, level, 1.0, 1.0])
+    t_fall = precharge_end(t, {"xdut.pre": pre}, VDD, 5e-9)
+    assert t_fall == pytest.approx(25.05e-9, abs=1e-12)
+    assert precharge_error_pct(t, sense, t_fall, 50e-9, 60e-9) == pytest.approx(10, abs=0.01)
+
+
+def test_precharge_without_a_fall_of_pre_fails():
+    t = time_axis()
+    with pytest.raises(MeasureError):
+        precharge_end(t, {"xdut.pre": np.full_like(t, VDD)}, VDD, 5e-9)
+
+
+def test_precharge_with_a_dead_sense_fails():
+    t = time_axis()
+    with pytest.raises(MeasureError):
+        precharge_error_pct(t, np.zeros_like(t), 25e-9, 50e-9, 60e-9)
+
+
+def test_precharge_with_a_short_record_fails():
+    t = time_axis()
+    with pytest.raises(MeasureError):
+        precharge_error_pct(t[:10], np.full(10, 50e-6), 25e-9, 50e-9, 60e-9)

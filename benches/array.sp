@@ -1,0 +1,68 @@
+CIERA array: four cores on the ring of the drawn array, mid code and VTUNE
+
+.include ip/ciera_array.sp
+.include benches/lib/iref_source.sp
+.include benches/lib/tank_noise.sp
+
+* supplies
+VDD vdd 0 {vdd}
+VTK vtank 0 {vtank}
+
+* tail bias, 50 uA into one 5/0.5 diode that drives all four tail lines
+XREF tail vdd 0 iref_source
+XD tail tail 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* varactor gate bias, VDD/3 from equal poly resistors
+XRG1 vdd vgm 0 sky130_fd_pr__res_high_po_0p35 l=10
+XRG2 vgm vg 0 sky130_fd_pr__res_high_po_0p35 l=10
+XRG3 vg 0 0 sky130_fd_pr__res_high_po_0p35 l=10
+
+* every link on, gate lines through 300 ohm
+XRL01 vdd g01 0 sky130_fd_pr__res_high_po_5p73 l=4
+XRL12 vdd g12 0 sky130_fd_pr__res_high_po_5p73 l=4
+XRL23 vdd g23 0 sky130_fd_pr__res_high_po_5p73 l=4
+XRL30 vdd g30 0 sky130_fd_pr__res_high_po_5p73 l=4
+
+* bank code 4 on every core, VTUNE at mid range
+XRT1 vdd vtune 0 sky130_fd_pr__res_high_po_0p35 l=10
+XRT2 vtune 0 0 sky130_fd_pr__res_high_po_0p35 l=10
+
+* cores enabled and awake throughout, so no start kick
+XARRAY p0 p1 p2 p3 n0 n1 n2 n3 tail tail tail tail vdd vdd vdd vdd
++ vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0
++ g01 g12 g23 g30 vtune vg 0 vdd 0 ciera_array
+XL0 p0 n0 vtank ciera_ind
+XL1 p1 n1 vtank ciera_ind
+XL2 p2 n2 vtank ciera_ind
+XL3 p3 n3 vtank ciera_ind
+
+* runs outside the array to the inductors and the buffer
+CWP0 p0 0 60f
+CWN0 n0 0 60f
+CWP1 p1 0 60f
+CWN1 n1 0 60f
+CWP2 p2 0 60f
+CWN2 n2 0 60f
+CWP3 p3 0 60f
+CWN3 n3 0 60f
+
+* start-up noise
+XNP0 p0 0 tank_noise
+XNN0 n0 0 tank_noise
+XNP1 p1 0 tank_noise
+XNN1 n1 0 tank_noise
+XNP2 p2 0 tank_noise
+XNN2 n2 0 tank_noise
+XNP3 p3 0 tank_noise
+XNN3 n3 0 tank_noise
+
+.save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
+
+.control
+set num_threads=1
+tran 5p 40n 0 10p
+set filetype=binary
+write array.raw v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
+.endc
+
+.end

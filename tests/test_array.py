@@ -1,0 +1,54 @@
+import numpy as np
+import pytest
+
+from ciera_measure import MeasureError, array
+
+F0 = 2.44e9
+
+
+def tanks(phases, amplitudes=(0.5, 0.5, 0.5, 0.5), frequencies=(F0,) * 4):
+    t = np.linspace(0, 40e-9, 40001)
+    waves = {"time": t}
+    for k, (phase, amp, f) in enumerate(zip(phases, amplitudes, frequencies)):
+        angle = 2 * np.pi * f * t + np.radians(phase)
+        waves[f"v(p{k})"] = 1.0 + amp * np.sin(angle)
+        waves[f"v(n{k})"] = 1.0 - amp * np.sin(angle)
+    return waves
+
+
+def run(monkeypatch, capsys, waves):
+    monkeypatch.setattr(array.bench, "load", lambda name: waves)
+    with pytest.raises(SystemExit) as stop:
+        array.body()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return stop.value.code, {name: float(value) for name, value in printed.items()}
+
+
+@pytest.mark.parametrize("phases", [(0, 2, -3, 1), (1, -3, 2, 0)])
+def test_known_phases_in_both_orders(monkeypatch, capsys, phases):
+    code, figures = run(monkeypatch, capsys, tanks(phases))
+    assert code == 0
+    assert figures["locked_cores"] == 4
+    assert figures["phase_deg"] == pytest.approx(5.0, abs=0.05)
+    assert figures["f_ghz"] == pytest.approx(2.44, abs=1e-3)
+
+
+def test_a_detuned_core_is_not_locked(monkeypatch, capsys):
+    waves = tanks((0, 0, 0, 0), frequencies=(F0, F0, F0 * 1.02, F0))
+    code, figures = run(monkeypatch, capsys, waves)
+    assert figures["locked_cores"] == 3
+
+
+def test_missing_node_fails(monkeypatch, capsys):
+    waves = tanks((0, 0, 0, 0))
+    del waves["v(n3)"]
+    monkeypatch.setattr(array.bench, "load", lambda name: waves)
+    with pytest.raises(MeasureError):
+        array.body()
+
+
+def test_dead_tanks_print_no_figure(monkeypatch, capsys):
+    waves = tanks((0, 0, 0, 0), amplitudes=(0, 0, 0, 0))
+    code, figures = run(monkeypatch, capsys, waves)
+    assert code == 1
+    assert "f_ghz" not in figures

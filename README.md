@@ -2,10 +2,12 @@
 
 CIERA is a quad-core 2.44 GHz LC oscillator hard macro in SKY130, the local oscillator of a low-power
 2.4 GHz radio. It wakes from power-down into locked, in-phase oscillation within 60 ns, and runs one, two or
-four NMOS cores coupled by a ring of time-variant resistive switches, trading current for phase noise. This
-is the first cut: every block is transistors on the kit's devices, and the macro meets its wake-up, tuning,
-swing and power figures at every corner and in mismatch. The device voltage at the fast, hot corner and the
-coupling check are still open. Layout comes next, then the model, the sequencer's flow and the datasheet.
+four NMOS cores coupled by a ring of time-variant resistive switches, trading current for phase noise. Every
+block is transistors on the kit's devices. The macro meets its wake-up, phase, tuning, swing, power,
+power-down and coupling figures at every corner and in mismatch on the schematic, and the array of four cores
+and the ring is drawn in Magic, DRC and LVS clean. The device voltage at the fast, hot corner is still open,
+and the benches do not run the drawn array yet, because its extracted tank runs 7.6 % low. The model, the
+sequencer's testbenches and flow, and the datasheet come next.
 
 ```
              VTANK (0.95 to 1.05 V)
@@ -26,60 +28,122 @@ coupling check are still open. Layout comes next, then the model, the sequencer'
 
 ## Results
 
-Every figure below is from the schematic (no layout yet) with the kit's SKY130 models, printed by
-`signoff run signoff/ciera.toml` in CI. "Worst" is the worst value over the corners tt, ss_cold, ff_hot and
-ss_hot (and over eight fixed-seed mismatch samples where the row asks for them), and the run column names
-the bench and the corner where it fell. Rows still open are in `signoff/pending`.
+The figures below are printed by `signoff run signoff/ciera.toml` in a clean-clone run of `.ci/run`, on the
+schematic with the kit's SKY130 models. "Worst" is taken over the corners tt, ss_cold, ff_hot and ss_hot, and
+over eight fixed-seed mismatch samples at tt and ss_cold where the row asks for them. The run column names the
+bench and the corner where the worst value fell. Rows still open are in `signoff/pending`.
 
 | Row | Limit | Worst | Run | Status |
 |---|---|---|---|---|
-| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.439 GHz | wakeup, tt | met |
+| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.436 GHz | wakeup, tt | met |
 | Cores locked after wake-up | 4 | 4 | wakeup, every corner | met |
-| PD release to READY | 60 ns at most | 47.05 ns | wakeup, ss_cold | met |
-| Amplitude error at READY | 10 % at most | 5.01 % | wakeup, ss_cold | met |
-| Phase between cores at READY | 5 deg at most | 0.44 deg | wakeup, ss_cold | met |
-| Phase between cores, steady state | 5 deg at most | 0.38 deg | wakeup, ss_cold | met |
-| The same three, eight mismatch samples | as above | 47.13 ns, 5.49 %, 0.56 deg | wakeup, ss_cold samples | met |
-| Lowest frequency reached | 2.40 GHz at most | 2.286 GHz | tuning, ff_hot | met |
-| Highest frequency reached | 2.48 GHz at least | 2.549 GHz | tuning, ss_hot | met |
-| Least overlap of adjacent codes | 0 MHz at least | 26.8 MHz | tuning, ss_cold | met |
-| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 466 mV | swing, ff_hot, one core | met |
-| Power, four cores | 35 mW at most | 26.7 mW | swing, tt | met |
-| Power-down current, CLK running | 5 uA at most | 0.14 uA | pdcur, ff_hot | met |
-| Largest device voltage, wake-up and steady state | 1.98 V at most | 1.90 V at tt, 2.10 V at ff_hot | wakeup and swing | open at ff_hot |
-| The same at VTUNE = 0 and VDD | 1.98 V at most | 2.13 V | wakeup_vtune, ff_hot | open |
-| Coupling R_eq against phase pull | 15 % at most | 19.9 % at tt, 22.7 % at ff_hot (11.9 % best) | rcouple | open |
+| PD release to READY | 60 ns at most | 47.07 ns | wakeup, ss_cold | met |
+| Amplitude error at READY | 10 % at most | 0.62 % | wakeup, ss_cold | met |
+| Phase between cores at READY | 5 deg at most | 0.43 deg | wakeup, ss_cold | met |
+| Phase between cores, steady state | 5 deg at most | 0.41 deg | wakeup, ss_cold | met |
+| The same four, eight mismatch samples | as above | 47.11 ns, 1.00 %, 0.50 deg, 0.48 deg | wakeup, ss_cold samples 1 and 5 | met |
+| Frequency at READY against final (our own row) | 1000 ppm at most | 315 ppm, 554 ppm in the samples | wakeup, ss_cold and its sample 5 | met |
+| Tail current as PRE falls against final (our own row) | 5 % at most | 1.43 %, 2.77 % in the samples | wakeup, ss_hot and ss_cold sample 5 | met |
+| Lowest frequency reached | 2.40 GHz at most | 2.280 GHz | tuning, ff_hot | met |
+| Highest frequency reached | 2.48 GHz at least | 2.539 GHz | tuning, ss_hot | met |
+| Least overlap of adjacent codes | 0 MHz at least | 27.8 MHz | tuning, ss_cold | met |
+| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 464 mV | swing, ff_hot, two cores | met |
+| Power, four cores | 35 mW at most | 26.9 mW | swing, tt | met |
+| Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot | met |
+| Coupling resistance against calibrated phase pull | 15 % at most | 6.6 % | rcouple, ss_hot | met |
+| Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.06 V at ff_hot | wakeup and swing | open at ff_hot |
+| The same at VTUNE = 0 and VDD | 1.98 V at most | 2.06 V | wakeup_vtune, ff_hot | open |
 | Model, core-count gain, logic and flow rows | | not built yet | | open |
 
-At the pin level the macro takes 10.5 mW with one core, 15.9 mW with two and 26.7 mW with four (swing, tt).
-The device-voltage misses at ff_hot are switching steps of 0.1 to 0.15 V beyond the rails: the varactor
-well's feed as the varactor gates are brought to VG, the IREF pin as its isolation switch closes, and logic
-lines in the bias block that drive large switch gates. The coupling check is described in the design review.
+At the pins the macro takes 10.7 mW with one core, 16.1 mW with two and 26.9 mW with four (swing, tt).
+The device-voltage misses at ff_hot are bumps of 5 to 80 mV on the bias block's logic lines as they switch
+large gates during the wake-up. The design failures note says what was mended on the way from 2.13 V and what
+comes next.
 
-`make modes` (outside CI, tt, 430 ns) changed CORES from one to four, four to one, one to two and two to
-four while awake and gave PD a 3 ns pulse. The worst event took 51.8 ns from the change to READY, with 0.49 %
-of amplitude error and 0.09 deg between the running cores at READY. These figures come from that run's
-waveforms, measured again after a fix in the event detection, and the run used the bias block before its fast
-VG switch was lengthened to cut its leakage.
+The coupling row judges the resistance over the whole cycle (reff_ohm) against the phase pull of a detuned
+pair, calibrated on resistor-coupled pairs at the same codes. R_eq of equation 5.15 of the multicore
+oscillator thesis (Section 5.3.1) is printed beside it and reads 4 to 19 % low. The design review says why.
 
-One wake-up run takes about 5.5 minutes of one core at tt on this machine, and about 9 minutes when eight
-runs share it. The whole CI (`.ci/run`, every run of the sign-off configuration on eight cores) took 47 minutes,
-above the 30 minutes that the specification aims at; the 20 wake-up runs take most of it.
+### Drawn array
+
+`signoff run signoff/ciera_array.toml` checks the array alone (CI): DRC in KLayout and Magic, LVS, our merged
+extraction, and four cores locked on the extracted array at code 4 and mid VTUNE. A planted layout fault (the
+ring links' switches crossed on one side) is caught by LVS.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cores locked (4 at least) | 4 | 4 | 4 |
+| Worst phase between cores | 0.02 deg | 0.14 deg | 0.01 deg |
+| Frequency, code 4 | 2.282 GHz | 2.223 GHz | 2.348 GHz |
+
+The array covers 690,253 um2 (CELL.area_um2) with 16,534 fF of wiring (CELL.wiring_fF). Each tank
+node holds 572 to 585 fF of extracted capacitance, of which about 256 fF is Magic's metal 4 to metal 3 term
+over the MIM plates, where the top plate should shield it. The extracted array runs 7.6 % below the schematic
+at tt (2.282 GHz against 2.469 GHz on the array bench), so the fixed MIM has to be trimmed before the benches
+run the extraction.
+
+### Corner crossings and mode changes
+
+`make crossings` ran the wakeup, swing (one core), tuning, pdcur and rcouple benches once at four crossings of
+the specification's ranges, and `make modes` ran the mode-change bench at three corners. Both are outside CI,
+on the schematic, with this commit's circuits.
+
+| Run | Result |
+|---|---|
+| ss, -40 C, VDD 1.98 V, VTANK 0.95 V | every row met except the device voltage, 2.11 V on the fast VG switch of the bias block |
+| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (451 mV) |
+| ss devices, low res and cap, ss_hot supplies | every row met, with the lowest frequency reached at 2.319 GHz |
+| ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.06 V, as at ff_hot), with the highest frequency reached at 2.527 GHz |
+| tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.55 deg at READY), but the switch pulls like 151 ohm against 39 ohm at k = 0.8 |
+| modes at tt, ss_cold, ff_hot | worst event 52.2 ns from the change to READY, 0.53 % and 0.44 deg at READY (ss_cold) |
+
+The mode-change bench changes CORES from one to four, four to one, one to two and two to four while awake and
+gives PD a 3 ns pulse.
+
+### Run time
+
+One wake-up run (85 ns) takes about 3 minutes of one core at tt while eight runs share the machine (CI), and
+the 22 wake-up runs are still most of CI. The whole of `.ci/run` on a clean clone with an empty HOME took 19
+minutes on eight cores and 129 CPU-minutes (128.1 user and 0.8 sys under `time`), against 180 CPU-minutes for
+a machine of two cores. The first cut's CI took 351 CPU-minutes.
+
+## Layout
+
+The array, `ciera_array`, is drawn by one Magic script, `layout/ciera_array.tcl`, from the kit's device
+generators, and `make layout` writes `build/layout/ciera_array.gds` with our own capacitance extraction,
+`build/layout/ciera_array.spice`, in which Magic merges parallel fingers (189 MOSFETs against the 1,548 fingers
+that LVS extracts). The inductors, bias, buffer and sequencer stay schematic.
+
+![The drawn array](doc/ciera_array.png)
+
+One core cell is placed four times around the centre, mirrored about both axes, so every core is the same
+device and its tank nodes reach the ring at the inner side and the inductor at the outer edge. Inside the core,
+devices sit in rows, and each terminal leaves its device on metal 2 (metal 4 for a MIM plate) straight into the
+channel beside its row, where every net has one metal 3 trunk. Trunks of a net meet on a metal 4 spine at the
+cell's side, except the tank nodes P and N, whose 2 um spines run up the core's axis. The bank bits, fixed
+capacitors, coupling capacitors and varactors have their P and N halves mirrored about that axis with the bank
+switch on it. The varactor well's two decoupling MIMs sit in a row of their own, one each side of the
+axis, and the start kick's driver shares the supply row with the gate hold, so neither touches the tank's
+path. The cross-coupled pair is two rows of four 12-finger units, ABBA over BAAB, with a dummy finger at each end, a shared source and the tail below. The four ring links are one cell, turned to run from the core
+before them in the ring to the one after, and in each link the N switch is the P switch mirrored, with the
+ground spine or the gate line between their tank spines. The tank lines reach the upper and lower links on metal 5 and the side
+links straight down the spines.
 
 ## Getting started
 
-The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Yosys and Python 3 with the packages in
-`requirements.txt`, and `signoff`, the project's sign-off command. The last line that `signoff` prints is its
-verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-pending list.
+The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic and Python 3 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off command. The array's picture (`make layout-picture`)
+needs KLayout's Python module. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
-make        # synthesises the sequencer and runs the wake-up at typical
+make        # synthesises the sequencer, draws the array and runs the wake-up at typical
 make test   # unit tests, then signoff run on each configuration in signoff/
 ```
 
-`make modes` runs the mode-change bench outside CI (CORES changed while awake and a short PD pulse, judged
-against the wake-up limits by its own configuration in `benches/modes/`).
+`make layout` draws and extracts the array alone. `make modes` and `make crossings` run the mode-change bench
+and the corner crossings outside CI, each judged by its own configuration under `benches/`, and print every
+row, misses too.
 
 ## Pins
 
@@ -108,12 +172,14 @@ inductor to VTANK, a 3-bit MIM bank and a pfet_01v8 varactor pair. The varactor 
 frequency falls monotonically with VTUNE. The ring's switches (W/L = 800) have their gates at VDD and conduct
 only while both terminals sit a threshold below it, so their coupling resistance is taken over the cycle.
 
-The sequencer counts clock edges after PD falls. At the second edge the bias, the buffer bias and the
-precharge come on. PRE copies 3 mA from IREF into a diode replica of the tail and switches in a 50 ohm
-divider for VG. At the third edge the enabled tails and links are switched in. Every core's CEN edge kicks its
+The sequencer counts clock edges after PD falls. As PD falls, the cores' supply bleeders turn on and a fast
+copy of the VG divider starts to drive VG, which it holds until READY. At the second edge the bias, the
+buffer bias and the precharge come on: PRE copies 3 mA from IREF through cascoded mirrors into a diode replica
+of the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
 P node through a small MIM, so all cores start from the same state, and each core holds its varactor gates at
-VG until that edge. PRE falls at the fifth edge, leaving the IREF mirror to hold the tails, and READY rises at
-the tenth. A change of CORES while awake runs the same count again from the third edge.
+VG until that edge. PRE falls at the fifth edge, leaving the IREF mirror to hold the tails within 3 % of their
+final current, and READY rises at the tenth. A change of CORES while awake runs the same count again from the
+third edge.
 
 ## Files
 
@@ -121,8 +187,9 @@ the tenth. A change of CORES while awake runs the same count again from the thir
 |---|---|
 | `ip/` | one SPICE subcircuit a block: ciera_core, ciera_ring, ciera_ind, ciera_bias, ciera_buf, and the levels above, ciera_array and ciera_top |
 | `rtl/`, `syn/`, `mk/` | the sequencer, its Yosys script and the netlist writer that gives the kit-cell SPICE netlist |
-| `benches/` | ngspice decks, one a bench, and the bench library (reference source, divider load, tank noise, stimulus) |
-| `ciera_measure/` | measurements in Python: raw files, frequency, amplitude and phase from zero crossings, R_eq over the cycle, device voltages |
+| `benches/` | ngspice decks, one a bench, the bench library (reference source, divider load, tank noise, stimulus), and the configurations of the mode-change and crossing runs outside CI |
+| `ciera_measure/` | measurements in Python: raw files, frequency, amplitude and phase from zero crossings, R_eq over the cycle, the resistor-calibrated phase pull, device voltages |
 | `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
 | `tests/` | unit tests of the measurements; `cases/` holds the small inputs that the project writes, `faults/` the planted faults |
-| `doc/` | the design review table and the design failures |
+| `layout/` | the array's Magic script, our extraction script and the picture script |
+| `doc/` | the design review table, the design failures and the array picture |

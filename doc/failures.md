@@ -48,8 +48,15 @@ widened so that a code change settles within 20 ns at ss_cold.
 
 The plan's 1 mA into a fifth-size replica cannot charge four tail gates (10 to 20 pF with the line) in one
 clock period. The precharge now copies 3 mA from IREF through a PMOS mirror into a replica of 60 diode units.
-At ss_cold the line is still 20 % low when PRE falls, and 17 % high at ff_hot, from the PMOS mirror's unequal
-drain voltages. This is open for the corner work.
+
+That replica ran 17 % high in tail current at ff_hot and 7 % low at ss_cold, because neither copy saw the drain
+voltage of the device that it copied. The NMOS copy's drain sits at VDD less a PMOS diode, and the PMOS output's
+drain sits at the replica's VGS, so both errors moved with VDD. The PMOS mirror is now cascoded at wide swing.
+The NMOS copy and the replica each get a cascode at one density from a common bias diode, so they sit at one
+drain voltage and their channel-length modulation cancels. At DC the replica's VGS is now within 3 % of tail
+current of the mirror diode's at every corner (+3.0 % at ff_hot, -2.7 % at ss_cold). The wake-up reads the
+tail current as the mirror takes the line over (precharge_err_pct): 0.4 to 1.4 % at the four corners and
+2.8 % at worst in the eight ss_cold mismatch samples.
 
 ## Line pulled down as PRE falls
 
@@ -102,7 +109,7 @@ and put 2.1 V across the switch at tt. The switch is now 20 um and the node carr
 
 ## Coupling check 57 % off
 
-R_eq from equation 5.15 read 33 ohm at tt against 77 ohm by phase pull. Three attempts were recorded:
+R_eq from equation 5.15 read 33 ohm at tt against 77 ohm by phase pull. These changes were recorded at tt:
 
 | Attempt | Change | R_eq (ohm) | R_pull (ohm) | phi (deg) | agree_pct |
 |---|---|---|---|---|---|
@@ -110,18 +117,49 @@ R_eq from equation 5.15 read 33 ohm at tt against 77 ohm by phase pull. Three at
 | 1 | inductor halves coupled, k = 0.8 | 33.4 | 38.5 | 2.2 | 13.2, phi too small to trust |
 | 2 | k = 0.8, codes 6 and 1, phase of the fundamental, exact two-tank pull formula | 34.6 | 43.2 | 12.2 | 20.0 |
 | 3 | as 2 with a 96 um switch | 44.6 | 53.0 | 15.1 | 16.0 |
+| 4 | pull calibrated on resistor-coupled pairs, codes 5 and 1, row judged on reff_ohm (40.0 ohm) | 33.6 | 39.1 | 9.6 | 2.2 (14.1 on R_eq) |
 
 The uncoupled halves put the tank's common-mode resonance near 2 f0, so the switch's own 2 f0 current raised a
 2 f0 difference between the cores, which its g1 term mixed back to the fundamental. Zero crossings also read
 0.5 degree of the phase from the cores' unequal third harmonics. With k = 0.8 (a two-turn symmetric spiral)
-equation 5.15 still reads about 15 % low, and the pull method reads 8 % high even with a plain 40 ohm resistor
+equation 5.15 still reads about 15 % low, and the pull formula reads 8 % high even with a plain 40 ohm resistor
 in place of the link, from the pulled core's amplitude change. Attempt 3 was not kept, because it raised R_eq
-by a quarter everywhere. In CI the row reads 19.9 % at tt and 11.9 to 22.7 % over the four corners, so it is met at two of them.
+by a quarter everywhere. Up to attempt 3, CI read the row at 19.9 % at tt and 11.9 to 22.7 % over the four
+corners, so it was met at two of them.
+
+The pull is now calibrated in the same deck. Three more pairs of the same cores at the same codes, each core
+with its own reference, two open links and 140 fF a node, are coupled by plain resistors between like nodes at
+0.6, 1 and 1.6 times the expected pull. For these pairs R/sin(phi) is nearly constant (within 1.2 % at every
+corner and 0.02 % at tt), and the switch's pull is read from that curve at the switch pair's own phase. The
+formula reads 7 to 9 % high on the middle resistor at every corner, so the calibration removes most of the old
+gap. The bank codes now follow the corner, so that phi stays near 10 degrees.
+
+Against the calibrated pull, R_eq still reads 14 to 19 % low at tt, ss_cold and ff_hot, and 4 % low at ss_hot.
+The switch's own current raises harmonics of the node difference on the tanks: its 2 f0 part is 12 % (ss_cold)
+to 39 % (ff_hot) of the fundamental and its 3 f0 part 13 to 19 %, where the resistor pairs carry under 1 mV at
+2 f0. g(t) mixes these back to the fundamental, and equation 5.15 leaves them out because it takes the
+difference as a pure sideband of the fundamental. reff_ohm keeps them and reads 2 to 7 % high, so the row
+judges reff_ohm and is met at every corner. These figures are from `signoff sim` runs of the rcouple bench,
+not yet from CI:
+
+| Corner | Codes | phi (deg) | R_eq (ohm) | reff (ohm) | Calibrated pull (ohm) | Formula on the middle resistor | agree_pct (reff) | R_eq against the pull |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5, 1 | 9.62 | 33.6 | 40.0 | 39.1 | +8.4 % | 2.2 | -14.1 % |
+| ss_cold | 4, 3 | 9.41 | 114.6 | 150.3 | 140.9 | +8.8 % | 6.7 | -18.7 % |
+| ff_hot | 7, 0 | 9.64 | 21.3 | 25.8 | 25.1 | +7.2 % | 2.9 | -15.1 % |
+| ss_hot | 5, 3 | 11.44 | 83.6 | 93.2 | 87.4 | +8.1 % | 6.6 | -4.3 % |
+
+The switch pair runs 0.3 % (ss_cold) to 0.9 % (ff_hot) below a resistor pair at the same phase, because the
+switch's channel loads both of its nodes while it conducts. That lowers the switch pair's C times its
+free-running detuning by about as much, so the calibrated pull reads up to about 1 % low. The bench prints the
+shift as load_shift_ppm and does not correct it.
 
 ## Noise step on the clock's breakpoints
 
 A 50 ps noise step put trrandom's breakpoints on the clock's edges at 1.25 ns and ngspice stopped with
-"timestep too small". The step is 40 ps, which never meets an edge of the 200 MHz clock.
+"timestep too small". The step became 40 ps, which never meets an edge of the 200 MHz clock, and later 80 ps,
+which does not either and halves the breakpoints: the swing run at tt took 30 % less CPU time with its
+figures within 0.3 %.
 
 ## PRE lifted above VDD
 
@@ -147,6 +185,158 @@ events 0.1 ns apart and failed on the first. Crossings of the two pins within 2 
 
 ## Device voltage at ff_hot (open)
 
-At ff_hot, switching steps carry several nodes 0.1 to 0.15 V past the rails: the varactor well's feed when the
-varactor gates are brought to VG, the IREF pin when its isolation switch closes, and logic lines in the bias
-block (PRE_B, CEN) that drive large switch gates. The worst is 2.13 V. These are open for the corner work.
+At ff_hot, switching steps carried several nodes 0.1 to 0.15 V past the rails: the varactor well's feed when the
+varactor gates were brought to VG, the IREF pin when its isolation switch closed, and logic lines in the bias
+block (PRE_B, CEN) that drive large switch gates. The worst was 2.10 V. The well, the IREF pin, the start kick
+and the fast VG string are mended (entries above), and the worst is now 2.06 V.
+
+What remains are bumps of 5 to 80 mV on the bias block's logic lines (PRE_D, PRE_B, BEN_B, BIASEN_B, CEN and
+the fast VG drivers). A kit gate's output moves a few tens of millivolts the wrong way through its own Miller
+capacitance as its input starts to switch, and the large switches that it drives feed the line's steps back
+into it. At VDD = 1.98 V any such bump on a line at VDD, or dip on a line at VSS against a PMOS bulk at VDD,
+breaks the row. CEN comes straight from the sequencer's output buffers and bumps 10 mV as the tail switches
+close. The fix in view is a dropped, decoupled supply for the bias block's drivers and for the wells of the
+switches that they drive, as the cores' bank logic already has, and buffers on that supply for CEN.
+
+A second attempt put the bias block's drivers on a dropped, decoupled supply (VDD through about 390 ohm, 7 pF,
+bled on SLEEP, 60 to 100 mV below VDD while awake), with the wells of the switches that they drive on it and
+CEN re-driven from it. Every logic line of the bias block came under 1.98 V, and the worst fell to 1.995 V with a
+nor2_2 on the fast VG string's PMOS gate. That driver's slow edge kept the string on for 20 ns after READY and
+took the power at tt to 37.5 mW, and with a nor2_8 the NMOS that lifts the string's top read 2.085 V, its gate
+carried 0.21 V above the dropped supply through the channel. The attempt was not kept, because it left the row
+further from its limit. The next step is that NMOS's gate through a low-pass from the dropped supply, or its
+turn-off earlier in the PMOS gate's fall.
+
+## Line dropped as PRE fell
+
+With the replica matched, the wake-up at tt still left the line 7 mV (6 % of tail current) low just after PRE
+fell. The 200 um line switches dumped their channel charge into it and coupled the replica's fall through
+their overlap. At 40 um the dip went, but at ss_cold the line was 3 % short when PRE fell, because the starting
+cores pull on the tail gates through the switch. The switch is now a 200 um NMOS alone, the line never being
+within 0.7 V of VDD, with a half-size dummy on the line that takes back its channel charge as PRE falls. Its
+PMOS half had pulled PRE_B 76 mV below VSS as CEN dropped the line. The PMOS cascode bias first ran at 100 uA
+and took 8 ns to settle at ss_cold; it now runs at 200 uA.
+
+## VG short at CEN and moving after READY
+
+At ss_cold the fast VG divider settled the held varactor gates at 0.385 V against the slow divider's 0.51 V, and
+when PRE fell the released gates pulled the line lower still. Core 0 then drifted by 0.31 % after READY. The
+two dividers used different poly and counted their switches in their ratios, the fast one's top and bottom
+switches opened a few gate delays apart, and PRE came only about 3 ns before CEN at ss_cold.
+
+The fast divider is now a copy of the slow one at 1/76 of its resistance, three equal units of the same poly
+hanging from VDD through a PMOS at the same current density, so the two ratios agree within 1 mV at every
+corner. It reaches VG through a tap switch that carries no DC current and opens before the string does. It
+runs from the fall of PD, about 12 ns before CEN, until READY, so the gates that CEN releases behind 5.5 kohm
+keep settling towards the right level. The first fast divider held only until PRE fell and left 1150 ppm at
+ss_cold. When the tap opened at READY its channel charge dropped VG by 10 mV, which took 100 ns to return;
+half-size dummies on VG now take that charge back.
+
+## Varactor well kicked above VDD
+
+The varactor well and the bank logic supply rest at VDD in power-down, and their bleeders turned on only as
+VG rose. The varactor gates follow VG, and their rise lifted the well to 2.10 V at ff_hot before any bleeder
+drew current. The bleeders now turn on as PD falls, a clock period before VG rises, and the well carries 2 pF.
+The bleeders are PMOS devices to VSS below their resistors, so that the edge that turns them on pulls their
+nodes down. The bank gate bleeders stay on VG: as PMOS devices on the power-down line, those of bits that are
+off rested at VSS and were pulled 50 mV below it.
+
+## Start kick ripple on CEN
+
+The start kick's cap tied CEN to the tank, and at ff_hot the tank's ripple lifted CEN 70 mV above VDD. The kick
+is now driven by a small inverter pair of each core on VDDL, whose output is low while the core runs.
+
+## IREF pin kicked to 2.1 V
+
+The IREF isolation switch's NMOS closed first, and its gate overlap lifted the pin, held only by the outside
+current source, from VDD to 2.10 V at ff_hot. The NMOS now closes two gate delays after the PMOS, which has
+already tied the pin to the diode.
+
+## Fast VG string pulled below VSS
+
+The fast VG divider's 1100 um PMOS switch pulled the string's top 0.12 V below VSS through its gate overlap
+before its channel formed. An NMOS from VDD beside it turns on first and lifts the top to VDD - Vt.
+
+## Power-down line bumped above VDD
+
+The cores' bleeders switch on as SLEEP (a copy of PD) falls. A buf_8 on that lightly loaded line bumped it 80 mV
+above VDD as it began to fall, and a bare buf_2 was pulled 13 mV below VSS by the bleeders' nodes falling with
+it. A buf_2 with a 0.3 pF load holds it within the rails.
+
+## Tuning read 0.1 % low at a 10 ps step
+
+With a 10 ps step ceiling the shortened tuning run read every code about 0.1 % (2 to 3 MHz) below the same run
+at 5 ps, flat ends included, which is the trapezoidal rule's frequency warping at about 40 points a period.
+The tuning bench keeps its 5 ps ceiling, because its figures are frequencies at the band's edges. The swing
+bench, whose figures are amplitude and power, moved by 0.4 % at 10 ps and takes it.
+
+## Generated devices came out empty
+
+The first layout script set Magic's `snap internal`, and every device that `magic::gencell` placed after it was an
+empty cell, so DRC passed on a layout with no devices. The kit's generators draw in Magic's default units. The
+script leaves the snap setting alone and gives every coordinate in microns.
+
+## Straps off their devices by integer division
+
+Sizes such as `w 5` are integers in Tcl, so `$w / 2` gave 2 and every strap, gate bar and MIM tab of a device
+with an integer size landed half a micron off. The script converts sizes with `double()` before any arithmetic.
+
+## Equal generated cells on one spot
+
+Two devices with the same parameters share one generated cell, and Magic refuses to place a use exactly on top
+of another use of the same cell ("Can't place a cell on an exact copy of itself"), so the second device of a row
+was lost. Each device is now generated at its own spot and moved into place afterwards.
+
+## N diffusion too far from a tap
+
+Magic's full rules check that every N diffusion is within 15 um of a P tap (LU.2), which the NMOS devices drawn
+without guard rings failed by the hundreds. Every MOSFET now has its generated guard ring, tied to its bulk net.
+
+## Drawing went into the link cell
+
+Reading the link's size for the ring placement loaded the link cell part-way through the array, and the supply
+straps and pins that followed were drawn into the link. Every size is now read before the array is loaded.
+
+## First layout fault crashed the build
+
+The first planted layout fault moved the N switch's A side onto the P spine. The link's NA net then had no
+terminal, the script stopped, and a build that stops catches nothing. The fault now swaps the A sides of the
+P and N switches, so that every net stays drawn and LVS finds the crossed links.
+
+## Extracted tank runs 8 % low
+
+With the array's own extraction, the array bench runs at 2.284 GHz at tt (code 4, VTUNE at VDD/2), against
+2.470 GHz on the schematic. Three causes were separated by runs of the same bench:
+
+| Netlist | f at tt |
+|---|---|
+| schematic | 2.470 GHz |
+| extracted, every capacitor on a tank node removed | 2.399 GHz |
+| extracted, MIM top plates drawn with 5 % contact cover | 2.312 GHz |
+| extracted as drawn | 2.284 GHz |
+
+The first step comes from the devices alone: Magic extracts each finger as its own device (w = 5, repeated),
+and the kit's model gives these fingers about 10 % less current than one multi-finger device of the same total
+width (a pair of 48 fingers at 0.8 V on the gate), with capacitances that differ to match. The last step is
+Magic's metal 4 to metal 3 overlap term, which it also counts over the MIM area where the top plate shields it,
+about 84 aF/um2 across every MIM (53 fF on a 24.5 um unit, 4.4 % of its value). The middle step is the drawn
+wiring and the finger-to-finger coupling inside the pair and the ring switches. Each tank node carries 568 to
+580 fF of extracted capacitance, 311 to 324 fF without the MIM overlap term. Tuning on the extracted array is
+not yet run, and the band will need the fixed MIM trimmed.
+
+The tuning bench was then run once on the extraction, outside CI, with the schematic's link-end estimates taken
+out of the bench. At ff_hot the band's top was 2.4816 GHz, 1.6 MHz above the limit, and the lowest frequency
+2.172 GHz. At tt code 0 topped out at 2.421 GHz, 8 % below the schematic's 2.638 GHz, and its flat end read
+3e-4 non-monotonic in VTUNE. At ss_hot the four cores disagreed by 1.26e-4 at code 4 against the bench's 1e-4,
+so that run gave no figure. The fixed MIM has to come down by about 0.5 pF a node before the benches can run
+the extraction, and both of these readings must be looked at again after the trim.
+
+## Well feed at the kit's least length failed DRC
+
+The varactor well feed (XRDW) went to 0.5 um, the least length that the kit's generator takes for
+res_high_po_0p35, and Magic's full rules flagged it in every core as an xhrpoly resistor narrower than 0.35 um
+(P+ poly.1a). At l = 0.5 the generator draws a body 0.34 um long between the contacts, because Magic's
+extraction counts 0.16 um of the contacts into l, and Magic applies the 0.35 um width in both directions.
+KLayout's deck passed it. Drawing 0.51 um against the schematic's 0.5 then failed LVS, which compares resistor
+lengths within 1 %. The feed is now 0.51 um in the schematic and in the layout, the least length that passes
+both checks, and its resistance moves by under 1 %.
