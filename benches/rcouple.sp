@@ -76,16 +76,18 @@ XG12 0 0 0 VDD VDD G12 sky130_fd_sc_hd__buf_16
 XG23 0 0 0 VDD VDD G23 sky130_fd_sc_hd__buf_16
 XG30 0 0 0 VDD VDD G30 sky130_fd_sc_hd__buf_16
 
-* estimated wire loads
-* 60 fF on each tank node and 40 fF for each of its two link ends, as in the array
-CWPA PA 0 140f
-CWNA NA 0 140f
-CWPB PB 0 140f
-CWNB NB 0 140f
-CWPFA PFA 0 140f
-CWNFA NFA 0 140f
-CWPFB PFB 0 140f
-CWNFB NFB 0 140f
+* wire loads
+* 60 fF on each tank node for the runs outside the array, and 570 fF for the drawn array's own
+* wiring and link ends: the schematic array with 630 fF a tank node runs at 2.440 GHz on the array
+* bench at tt, its extraction with 60 fF at 2.439 GHz
+CWPA PA 0 630f
+CWNA NA 0 630f
+CWPB PB 0 630f
+CWNB NB 0 630f
+CWPFA PFA 0 630f
+CWNFA NFA 0 630f
+CWPFB PFB 0 630f
+CWNFB NFB 0 630f
 
 * tank noise
 XNPA PA 0 tank_noise
@@ -112,10 +114,10 @@ XCB PB NB IBB BB2 BB1 BB0 VTUNE VG VDD VSS VDD VSS ciera_core
 XLA PA NA VTANK ciera_ind
 XLB PB NB VTANK ciera_ind
 XRING PA PB VTANK VTANK NA NB VTANK VTANK VSS VSS VSS VSS VSS ciera_ring
-CWPA PA VSS 140f
-CWNA NA VSS 140f
-CWPB PB VSS 140f
-CWNB NB VSS 140f
+CWPA PA VSS 630f
+CWNA NA VSS 630f
+CWPB PB VSS 630f
+CWNB NB VSS 630f
 XNPA PA VSS tank_noise
 XNNA NA VSS tank_noise
 XNPB PB VSS tank_noise

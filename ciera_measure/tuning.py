@@ -17,7 +17,7 @@ from ciera_measure.waveform import frequency
 BAND_LOW = 2.40e9
 BAND_HIGH = 2.48e9
 CODES = 8
-LEVELS = 5
+LEVELS = 3
 
 # measurement window, ending this long before the next step
 WINDOW = 4e-9

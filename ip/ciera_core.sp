@@ -12,13 +12,14 @@ XM2 N P S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd
 XMT S TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
 
 * fixed tank capacitance
-* 3 x 17.05 um a side: code 0 at about 2.66 GHz with VTUNE at 0
-XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
-XCFP1 P VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
-XCFP2 P VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
-XCFN0 N VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
-XCFN1 N VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
-XCFN2 N VSS sky130_fd_pr__cap_mim_m3_1 w=17.05 l=17.05
+* 3 x 14.5 um a side, trimmed for the drawn array: its wiring and link ends add about 570 fF
+* to each tank node, and the extraction runs at 2.439 GHz on the array bench at code 4, tt
+XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCFP1 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCFP2 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCFN0 N VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCFN1 N VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+XCFN2 N VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * Bank plate bias. A bit that is on has its plates at VSS and its switch gate near VDD.
 * A bit that is off has its plates at VG, so the full tank swing on a plate stays above
@@ -62,17 +63,24 @@ XS0 PA0 G0 NA0 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 p
 * 20 kohm: loads the off-state plate by under 1% of R_p
 XRP0 PA0 BIAS0 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN0 NA0 BIAS0 VSS sky130_fd_pr__res_high_po_0p35 l=20
+* Plate pull-downs, about 2 kohm once the bit is on. Through the 20 kohm resistors alone
+* the plates of a bit that turned on took over 60 ns to fall from VG, and the switch ran
+* weak until they had: the frequency was still moving 1e-3 after 60 ns at ss_hot. Off,
+* their gates sit at VSS and the plates above it.
+XPP0 PA0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN0 NA0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, DC only
 XPD0 BIAS0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPV0 BIAS0 BL0 VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 0.1 pF: keeps the plates' ripple off the bias switches
 XCB0 BIAS0 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * The pin's inverter drives only gates, so the pin stays quiet. Long channels for low
-* leakage in power-down, wide enough to settle a code change in 20 ns at ss_cold.
-XIN0 BN0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIP0 BN0 B0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJN0 BB0 BN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XJP0 BB0 BN0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* leakage in power-down. 1.68 and 4 um: the drawn wiring on BN and BB made the half-size
+* pair take 16 ns to start a code change at ss_hot.
+XIN0 BN0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIP0 BN0 B0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJN0 BB0 BN0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XJP0 BB0 BN0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKN0 BL0 BB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKP0 BL0 BB0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 0.3 and 0.1 pF: keep the switch gate's ripple off the pin
@@ -92,13 +100,15 @@ XC1N1 N NA1 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XS1 PA1 G1 NA1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XRP1 PA1 BIAS1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN1 NA1 BIAS1 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XPP1 PA1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN1 NA1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD1 BIAS1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPV1 BIAS1 BL1 VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB1 BIAS1 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XIN1 BN1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIP1 BN1 B1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJN1 BB1 BN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XJP1 BB1 BN1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN1 BN1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIP1 BN1 B1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJN1 BB1 BN1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XJP1 BB1 BN1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKN1 BL1 BB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKP1 BL1 BB1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCN1 BN1 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
@@ -120,13 +130,15 @@ XC2N3 N NA2 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XS2 PA2 G2 NA2 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XRP2 PA2 BIAS2 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN2 NA2 BIAS2 VSS sky130_fd_pr__res_high_po_0p35 l=20
+XPP2 PA2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPN2 NA2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD2 BIAS2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPV2 BIAS2 BL2 VG VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCB2 BIAS2 VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XIN2 BN2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XIP2 BN2 B2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XJN2 BB2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XJP2 BB2 BN2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XIN2 BN2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIP2 BN2 B2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XJN2 BB2 BN2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XJP2 BB2 BN2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKN2 BL2 BB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XKP2 BL2 BB2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCN2 BN2 VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12

@@ -56,23 +56,4 @@ CWG12 G12 VSS 20f
 CWG23 G23 VSS 20f
 CWG30 G30 VSS 20f
 
-* Estimated loads of the ring's link ends, 40 fF at each end. The drawn array carries them, and
-* they go once the benches run its extraction.
-CLP01A P0 VSS 40f
-CLP01B P1 VSS 40f
-CLN01A N0 VSS 40f
-CLN01B N1 VSS 40f
-CLP12A P1 VSS 40f
-CLP12B P2 VSS 40f
-CLN12A N1 VSS 40f
-CLN12B N2 VSS 40f
-CLP23A P2 VSS 40f
-CLP23B P3 VSS 40f
-CLN23A N2 VSS 40f
-CLN23B N3 VSS 40f
-CLP30A P3 VSS 40f
-CLP30B P0 VSS 40f
-CLN30A N3 VSS 40f
-CLN30B N0 VSS 40f
-
 .ends ciera_top

@@ -392,17 +392,17 @@ foreach {row order} {1 {A B B A} 2 {B A A B}} {
 }
 
 # fixed tank capacitors and the start kick, mirrored about the core's axis
-lappend core_rows [list [mim XKICK 3 KICK P] [mim XCFP2 17.05 P VSS] [mim XCFP1 17.05 P VSS] \
-    [mim XCFP0 17.05 P VSS] [mim XCFN0 17.05 N VSS 1] [mim XCFN1 17.05 N VSS 1] \
-    [mim XCFN2 17.05 N VSS 1] [mim XKBAL 3 N VSS 1]]
+lappend core_rows [list [mim XKICK 3 KICK P] [mim XCFP2 14.5 P VSS] [mim XCFP1 14.5 P VSS] \
+    [mim XCFP0 14.5 P VSS] [mim XCFN0 14.5 N VSS 1] [mim XCFN1 14.5 N VSS 1] \
+    [mim XCFN2 14.5 N VSS 1] [mim XKBAL 3 N VSS 1]]
 
 # bank bits: P half, switch on the axis, N half
 foreach {bit units} {2 4 1 2 0 1} {
-    set items [list [hpo XRP$bit 20 PA$bit BIAS$bit]]
+    set items [list [hpo XRP$bit 20 PA$bit BIAS$bit] [small XPP$bit nfet_01v8 1 0.15 PA$bit G$bit VSS]]
     for {set u [expr {$units - 1}]} {$u >= 0} {incr u -1} { lappend items [mim XC${bit}P$u 8.35 P PA$bit] }
     lappend items [list XS$bit $lvt [list w 5 l 0.15 nf [expr {4 * $units}] guard 1 viagt 100] [list PA$bit G$bit NA$bit VSS] 0]
     for {set u 0} {$u < $units} {incr u} { lappend items [mim XC${bit}N$u 8.35 N NA$bit 1] }
-    lappend items [hpo XRN$bit 20 NA$bit BIAS$bit]
+    lappend items [small XPN$bit nfet_01v8 1 0.15 NA$bit G$bit VSS] [hpo XRN$bit 20 NA$bit BIAS$bit]
     lappend core_rows $items
 }
 
@@ -432,8 +432,8 @@ foreach bit {0 1 2} {
     lappend core_rows [list \
         [small XPD$bit nfet_01v8 0.42 0.15 BIAS$bit G$bit VSS] \
         [small XPV$bit nfet_01v8 0.42 0.15 BIAS$bit BL$bit VG] [mim XCB$bit 7 BIAS$bit VSS] \
-        [small XIN$bit nfet_01v8 0.84 0.5 BN$bit B$bit VSS] [small XIP$bit pfet_01v8 2 0.5 BN$bit B$bit VDDL VDDL] \
-        [small XJN$bit nfet_01v8 0.84 0.5 BB$bit BN$bit VSS] [small XJP$bit pfet_01v8 2 0.5 BB$bit BN$bit VDDL VDDL] \
+        [small XIN$bit nfet_01v8 1.68 0.5 BN$bit B$bit VSS] [small XIP$bit pfet_01v8 4 0.5 BN$bit B$bit VDDL VDDL] \
+        [small XJN$bit nfet_01v8 1.68 0.5 BB$bit BN$bit VSS] [small XJP$bit pfet_01v8 4 0.5 BB$bit BN$bit VDDL VDDL] \
         [small XKN$bit nfet_01v8 0.84 0.5 BL$bit BB$bit VSS] [small XKP$bit pfet_01v8 2 0.5 BL$bit BB$bit VDDL VDDL] \
         [mim XCN$bit 12 BN$bit VSS] [mim XCL$bit 7 BB$bit VSS] [small XBL$bit nfet_01v8 1 0.15 K$bit VG VSS]]
 }

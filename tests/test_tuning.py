@@ -57,7 +57,7 @@ def test_unlocked_cores_fail():
 
 def test_missing_plateau_fails():
     waves = bench_waves(table_from(2.60e9, 0.05e9, 0.08e9))
-    keep = waves["time"] < 30 * PLATEAU
+    keep = waves["time"] < (tuning.CODES * tuning.LEVELS - 3) * PLATEAU
     short = Waves({name: value[keep] for name, value in waves.items()})
     with pytest.raises(MeasureError, match="missing"):
         tuning.sweep(short)
@@ -79,7 +79,7 @@ def test_monotonic_passes_falling_and_flat_ends():
 @pytest.mark.parametrize("code", [0, 5])
 def test_rise_in_vtune_fails(code):
     table = table_from(2.60e9, 0.05e9, 0.08e9)
-    table[code, 3] = table[code, 1] + 1e6
+    table[code, tuning.LEVELS - 1] = table[code, 1] + 1e6
     with pytest.raises(MeasureError, match=f"code {code}"):
         tuning.check_monotonic(table)
 

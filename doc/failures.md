@@ -207,6 +207,12 @@ carried 0.21 V above the dropped supply through the channel. The attempt was not
 further from its limit. The next step is that NMOS's gate through a low-pass from the dropped supply, or its
 turn-off earlier in the PMOS gate's fall.
 
+With the benches on the extracted array the worst is 2.061 V at ff_hot (wakeup), and four places sit within
+15 mV of it: the bank's bias switch of a bit that is on, whose drain (the bit's bias node) dips 0.14 V below
+VSS as CEN starts the core while its gate sits near VDD (2.061 V); the NMOS that lifts the fast VG string
+(2.057 V); PRE_B on the line switch's dummy (2.056 V); and the varactor gates' hold line in each core, 70 mV
+above VDD as CEN rises (2.051 V). A third attempt has not been made; the row stays open with these figures.
+
 ## Line dropped as PRE fell
 
 With the replica matched, the wake-up at tt still left the line 7 mV (6 % of tail current) low just after PRE
@@ -330,6 +336,48 @@ out of the bench. At ff_hot the band's top was 2.4816 GHz, 1.6 MHz above the lim
 3e-4 non-monotonic in VTUNE. At ss_hot the four cores disagreed by 1.26e-4 at code 4 against the bench's 1e-4,
 so that run gave no figure. The fixed MIM has to come down by about 0.5 pF a node before the benches can run
 the extraction, and both of these readings must be looked at again after the trim.
+
+The three fixed MIMs of each node went from 17.05 to 14.5 um a side (about 490 fF less a node), and the ring's
+40 fF link-end estimates left ciera_top and the tuning bench. The extracted array then runs at 2.439 GHz on the
+array bench at tt, where the schematic array with the link-end estimates ran at 2.440 GHz, and the macro's
+wake-up at tt at 2.435 GHz against 2.436 GHz. The schematic array with 630 fF on each tank node runs at the
+extraction's frequency, so the rcouple bench, which runs schematic cores, carries 630 fF a node for the runs
+outside and the drawn wiring. The trim follows Magic's count, metal 4 over the MIM area included; if the top
+plate shields that term, the silicon runs about 1.2 % higher than the benches (the 5 % contact-cover run above).
+The non-monotonic flat end and the ss_hot disagreement had other causes (the next two entries).
+
+## Bank plates of a bit turned on settled through 20 kohm
+
+On the extraction the tuning bench's cores disagreed by 1.26e-4 at ss_hot on the first point after code 3 went
+to 4. A bench of one code change showed the plates of the bit that turned on falling from VG to VSS only through
+their 20 kohm resistors and the minimum bias switch, so the switch ran weak for tens of nanoseconds: the
+frequency was still 5e-3 from its final value 40 ns after the change, and still moving 60 ns after it. The
+schematic showed the same, 1.2e-3 off 40 ns after the change. Each plate now has a 1/0.15 um NMOS to VSS on the bit's switch
+gate, about 2 kohm once the bit is on and off with its gate at VSS while the plate sits above it. The change
+then settles within 1e-4 about 30 ns after it starts (schematic, ss_hot), and the final frequency of code 4
+moved by 0.1 %, because the plates had never quite reached VSS. The bank's pin inverters doubled in width
+(1.68 and 4 um), because the drawn wiring on BN and BB had made them take 16 ns to start a change at ss_hot.
+
+## Tuning plateaus shorter than the varactor gates' settling
+
+With the bank settled, the tuning bench on the extraction still read the flat end of VTUNE 3e-4 the wrong way
+at tt (code 2: 2.5214, 2.5219, 2.5207 GHz), and at ss_cold the cores disagreed by 1.6e-4 on a 12 ns point.
+A bench holding code 2 at tt showed the cause: a VTUNE step kicks the varactor gates through the varactors, and
+they return through their 4.5 kohm bias resistors with about 20 ns. 12 ns after a step of VDD/4 the frequency
+was still 3e-4 high, and settled 1e-4 below the point before, so the static curve is monotonic. The bench's own
+tail line (one 50 uA diode for four cores) and its VG divider (6.7 kohm against 30 pF of varactor coupling)
+added slow drifts of their own after start-up and after each code change. The bench now has three VTUNE points a
+code (0, 1/2 and 1 of VDD) held 32 ns, 56 ns where the varactors turn on from 1/2 to 1 of VDD, and 40 ns after a
+code change; its tail line is ten kit references into a 50/0.5 diode at the macro's current density, and its VG
+divider is three 300 ohm units. These are bench biases: the rows judge the static curve.
+
+## Extraction doubled the matrix time
+
+The merged extraction held 1,874 capacitors on 177 nets, and the array bench took 12.8 s of ngspice time
+against 9.6 s for the schematic, with twice the matrix factor time. About 1,350 of the capacitors are
+couplings under 3 fF between two nets, 4 % of the total. Our extraction now moves each such coupling to VSS at
+both ends, so every net keeps its whole capacitance: 693 capacitors, 10.2 s, and the same frequency to 1e-5 on
+the array bench.
 
 ## Well feed at the kit's least length failed DRC
 
