@@ -99,9 +99,11 @@ XNN3 n3 0 tank_noise
 
 .save v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vts) v(b0s) v(b1s) v(b2s)
 
+* A 10 ps step ceiling reads every code 0.1 % low against 5 ps (band top 2.5285 against
+* 2.5318 GHz at ss_hot, bottom 2.2873 against 2.2893 GHz at ff_hot), for 40 % less time.
 .control
 set num_threads=1
-tran 2p 958n 0 5p
+tran 2p 958n 0 10p
 set filetype=binary
 write tuning.raw v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vts) v(b0s) v(b1s) v(b2s)
 .endc
