@@ -183,7 +183,8 @@ Review of the first cut and of the layout step
 
 The landed first cut and the plan's layout section were reviewed again, with the first cut's CI run and its
 wake-up waveforms. The state of each finding after the corner work is below. Figures marked CI come from the
-clean-clone `.ci/run` recorded in the README, on the schematic benches with the kit's models.
+clean-clone `.ci/run` recorded in the README, with the kit's models and every bench that holds the array on
+its extraction.
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +214,9 @@ clean-clone `.ci/run` recorded in the README, on the schematic benches with the 
      - serious
      - The save list is built from the netlists that the benches simulate: a cell that the configuration
        names with an extracted netlist is read from it, and a missing one fails the build.
-     - Unit tests of the save list on an extracted netlist. No bench runs the extraction yet, because the
-       models configuration still runs the schematic array (array_layout in the pending list).
+     - Unit tests of the save list on an extracted netlist. Every bench that holds the array runs the
+       extraction (CI), and vmax_v covers its nets: the worst device at ff_hot is the extracted array's bank
+       bias switch of a bit that is on (2.061 V, wakeup, ff_hot).
    * - 15
      - Ring decoupling MIMs beyond the generator
      - The generator draws cap_mim_m3_1 up to 30 um a side; one 50 um unit cannot be drawn.
@@ -227,10 +229,12 @@ clean-clone `.ci/run` recorded in the README, on the schematic benches with the 
      - moderate
      - Outside loads in ciera_top and the tuning bench, with the buffer's and dummies' input pairs in the
        tuning bench.
-     - The drawn tank nodes hold 572 to 585 fF, about 256 fF of it Magic's metal 4 to metal 3 term over
-       the MIM plates and about 235 fF routing, against 210 fF planned. The extracted array runs 7.6 %
-       below the schematic at tt (array bench, 2.282 GHz against 2.469 GHz), so the fixed MIM must be
-       trimmed before the benches move to the extraction. Open.
+     - The drawn tank nodes hold 552 to 563 fF, about 250 fF of it Magic's metal 4 to metal 3 term over
+       the MIM plates, against 210 fF planned. The fixed MIM went from 17.05 to 14.5 um a side and the
+       link-end estimates left ciera_top and the tuning bench. On the extraction (CI): band top 2.529 GHz
+       (ss_hot), bottom 2.287 GHz (ff_hot), least overlap 31.1 MHz (ss_cold), and 2.431 GHz after wake-up at
+       code 4, tt. The trim follows Magic's count; without the MIM term the array would run about 1.2 %
+       higher.
    * - 17
      - VG set wrong during PRE, frequency drifts after READY
      - ss_cold: VG at 0.385 V against 0.54 V when PRE fell, core 0 0.31 % off its final frequency at READY.
@@ -239,14 +243,14 @@ clean-clone `.ci/run` recorded in the README, on the schematic benches with the 
        density. The fast one is a copy at 1/76 of the resistance on a tap switch with charge dummies, and it
        holds VG from PD's fall to READY, so the varactor gates finish settling before READY rather than
        before CEN.
-     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 315 ppm at worst over the corners (ss_cold) and 554 ppm in the eight ss_cold samples (CI).
+     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 499 ppm at worst over the corners (ss_cold) and 702 ppm in the eight ss_cold samples (sample 3) (CI).
    * - 18
      - Precharge error sets the amplitude error
      - ss_cold: the tail line 20 % low when PRE fell, amp_err_pct 5.0 to 5.5 %.
      - moderate
      - Cascodes put the PMOS mirror, the NMOS copy and the replica at matched drain voltages, and the
        line switch is a 200 um NMOS with a half-size dummy that takes back its charge.
-     - Rows precharge and precharge_mismatch (5 %): 1.43 % at worst over the corners (ss_hot) and 2.77 % in the samples (ss_cold sample 5) (CI). amp_err_pct 0.62 % at ss_cold and 1.00 % in the samples (CI).
+     - Rows precharge and precharge_mismatch (5 %): 1.51 % at worst over the corners (ss_hot) and 3.02 % in the samples (ss_cold sample 3) (CI). amp_err_pct 0.74 % at ss_cold and 1.05 % in the samples (CI).
    * - 19
      - Switching steps above the supply
      - ff_hot: the IREF pin at 2.10 V, VDDW at 2.10 V, CEN0 at 2.05 V.
@@ -254,8 +258,10 @@ clean-clone `.ci/run` recorded in the README, on the schematic benches with the 
      - The IREF isolation NMOS closes two gate delays after the PMOS. The cores' well and bank-logic
        bleeders are PMOS devices turned on as PD falls, and the well has 2 pF of decoupling. The start kick
        is driven from VDDL. The fast VG string is lifted by an NMOS before its PMOS closes.
-     - device_voltage rows at ff_hot: 2.058 V (CI), from 2.13 V. Still open: bumps of 5 to 80 mV on the
-       bias block's logic lines (design failures, "Device voltage at ff_hot (open)").
+     - device_voltage rows at ff_hot: 2.064 V (CI, extracted array), from 2.13 V. Still open, after two
+       recorded attempts: the bias node of a bank bit that is on dips 0.14 V below VSS as CEN starts the
+       core, and the fast VG string, PRE_B and the cores' hold lines overshoot VDD by 70 to 80 mV (design
+       failures, "Device voltage at ff_hot (open)").
    * - 20
      - Pull check biased at large detuning
      - tt: the pull formula read 8 % high on a plain resistor at 12 % detuning.
@@ -273,6 +279,6 @@ clean-clone `.ci/run` recorded in the README, on the schematic benches with the 
        2 f0 behaviour.
      - moderate
      - Wake-up and rcouple once at k = 0.5 and Q = 8 (`make crossings`).
-     - At tt with k = 0.5 and Q = 8 the cores still lock (0.55 deg at READY, 46.8 ns), but the switch
-       pulls like 151 ohm (reff_ohm 140 ohm) against 39 ohm with k = 0.8, while R_eq of equation 5.15
-       stays at 41 ohm. The datasheet, not written yet, must give k as a requirement.
+     - At tt with k = 0.5 and Q = 8, extracted array, the cores still lock (0.65 deg at READY, 46.8 ns),
+       but the switch pulls like 142 ohm (reff_ohm 131 ohm) against 39 ohm with k = 0.8, while R_eq of
+       equation 5.15 stays at 41 ohm. The datasheet, not written yet, must give k as a requirement.

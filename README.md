@@ -3,10 +3,10 @@
 CIERA is a quad-core 2.44 GHz LC oscillator hard macro in SKY130, the local oscillator of a low-power
 2.4 GHz radio. It wakes from power-down into locked, in-phase oscillation within 60 ns, and runs one, two or
 four NMOS cores coupled by a ring of time-variant resistive switches, trading current for phase noise. Every
-block is transistors on the kit's devices. The macro meets its wake-up, phase, tuning, swing, power,
-power-down and coupling figures at every corner and in mismatch on the schematic, and the array of four cores
-and the ring is drawn in Magic, DRC and LVS clean. The device voltage at the fast, hot corner is still open,
-and the benches do not run the drawn array yet, because its extracted tank runs 7.6 % low. The model, the
+block is transistors on the kit's devices. The array of four cores and the ring is drawn in Magic, DRC and
+LVS clean, and every bench that holds the array runs its extraction. The macro meets its wake-up, phase,
+tuning, swing, power, power-down and coupling figures at every corner and in mismatch with the extracted
+array. The device voltage at the fast, hot corner is still open (2.06 V against 1.98 V). The model, the
 sequencer's testbenches and flow, and the datasheet come next.
 
 ```
@@ -28,37 +28,41 @@ sequencer's testbenches and flow, and the datasheet come next.
 
 ## Results
 
-The figures below are printed by `signoff run signoff/ciera.toml` in a clean-clone run of `.ci/run`, on the
-schematic with the kit's SKY130 models. "Worst" is taken over the corners tt, ss_cold, ff_hot and ss_hot, and
+The figures below are printed by `signoff run signoff/ciera.toml` in a clean-clone run of `.ci/run`, with the
+kit's SKY130 models. Every bench that holds the array (wakeup, wakeup_vtune, tuning, swing, pdcur) runs our
+merged extraction of the drawn array; the bias block, buffer, sequencer and inductors are schematic. The
+rcouple bench runs two schematic cores and the schematic ring, loaded with 630 fF a tank node, at which the
+schematic array runs at the extraction's frequency. "Worst" is taken over the corners tt, ss_cold, ff_hot and ss_hot, and
 over eight fixed-seed mismatch samples at tt and ss_cold where the row asks for them. The run column names the
 bench and the corner where the worst value fell. Rows still open are in `signoff/pending`.
 
 | Row | Limit | Worst | Run | Status |
 |---|---|---|---|---|
-| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.436 GHz | wakeup, tt | met |
-| Cores locked after wake-up | 4 | 4 | wakeup, every corner | met |
-| PD release to READY | 60 ns at most | 47.07 ns | wakeup, ss_cold | met |
-| Amplitude error at READY | 10 % at most | 0.62 % | wakeup, ss_cold | met |
-| Phase between cores at READY | 5 deg at most | 0.43 deg | wakeup, ss_cold | met |
-| Phase between cores, steady state | 5 deg at most | 0.41 deg | wakeup, ss_cold | met |
-| The same four, eight mismatch samples | as above | 47.11 ns, 1.00 %, 0.50 deg, 0.48 deg | wakeup, ss_cold samples 1 and 5 | met |
-| Frequency at READY against final (our own row) | 1000 ppm at most | 315 ppm, 554 ppm in the samples | wakeup, ss_cold and its sample 5 | met |
-| Tail current as PRE falls against final (our own row) | 5 % at most | 1.43 %, 2.77 % in the samples | wakeup, ss_hot and ss_cold sample 5 | met |
-| Lowest frequency reached | 2.40 GHz at most | 2.280 GHz | tuning, ff_hot | met |
-| Highest frequency reached | 2.48 GHz at least | 2.539 GHz | tuning, ss_hot | met |
-| Least overlap of adjacent codes | 0 MHz at least | 27.8 MHz | tuning, ss_cold | met |
-| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 464 mV | swing, ff_hot, two cores | met |
-| Power, four cores | 35 mW at most | 26.9 mW | swing, tt | met |
-| Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot | met |
-| Coupling resistance against calibrated phase pull | 15 % at most | 6.6 % | rcouple, ss_hot | met |
-| Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.06 V at ff_hot | wakeup and swing | open at ff_hot |
-| The same at VTUNE = 0 and VDD | 1.98 V at most | 2.06 V | wakeup_vtune, ff_hot | open |
+| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.431 GHz | wakeup, tt, extracted | met |
+| Cores locked after wake-up | 4 | 4 | wakeup, every corner, extracted | met |
+| PD release to READY | 60 ns at most | 47.07 ns | wakeup, ss_cold, extracted | met |
+| Amplitude error at READY | 10 % at most | 0.74 % | wakeup, ss_cold, extracted | met |
+| Phase between cores at READY | 5 deg at most | 0.33 deg | wakeup, ss_cold, extracted | met |
+| Phase between cores, steady state | 5 deg at most | 0.33 deg | wakeup, ss_cold, extracted | met |
+| The same four, eight mismatch samples | as above | 47.11 ns, 1.05 %, 0.77 deg, 0.75 deg | wakeup, ss_cold samples 1, 5 and 7, extracted | met |
+| Frequency at READY against final (our own row) | 1000 ppm at most | 499 ppm, 702 ppm in the samples | wakeup, ss_cold and its sample 3, extracted | met |
+| Tail current as PRE falls against final (our own row) | 5 % at most | 1.51 %, 3.02 % in the samples | wakeup, ss_hot and ss_cold sample 3, extracted | met |
+| Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | tuning, ff_hot, extracted | met |
+| Highest frequency reached | 2.48 GHz at least | 2.529 GHz | tuning, ss_hot, extracted | met |
+| Least overlap of adjacent codes | 0 MHz at least | 31.1 MHz | tuning, ss_cold, extracted | met |
+| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 468 mV | swing, ff_hot, one core, extracted | met |
+| Power, four cores | 35 mW at most | 26.9 mW | swing, tt, extracted | met |
+| Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot, extracted | met |
+| Coupling resistance against calibrated phase pull | 15 % at most | 6.6 % | rcouple, ss_hot, schematic cores and ring | met |
+| Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.06 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
+| The same at VTUNE = 0 and VDD | 1.98 V at most | 2.06 V | wakeup_vtune, ff_hot, extracted | open |
 | Model, core-count gain, logic and flow rows | | not built yet | | open |
 
-At the pins the macro takes 10.7 mW with one core, 16.1 mW with two and 26.9 mW with four (swing, tt).
-The device-voltage misses at ff_hot are bumps of 5 to 80 mV on the bias block's logic lines as they switch
-large gates during the wake-up. The design failures note says what was mended on the way from 2.13 V and what
-comes next.
+At the pins the macro takes 10.7 mW with one core, 16.1 mW with two and 26.9 mW with four (swing, tt,
+extracted). The device-voltage misses at ff_hot are steps of 70 to 140 mV past a rail on wake-up edges: the
+bias node of a bank bit that is on dips below VSS as CEN starts the core, and the fast VG string, PRE_B and the
+cores' hold lines overshoot VDD. The design failures note says what was mended on the way from 2.13 V, the two
+recorded attempts, and what comes next.
 
 The coupling row judges the resistance over the whole cycle (reff_ohm) against the phase pull of a detuned
 pair, calibrated on resistor-coupled pairs at the same codes. R_eq of equation 5.15 of the multicore
@@ -73,29 +77,30 @@ ring links' switches crossed on one side) is caught by LVS.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cores locked (4 at least) | 4 | 4 | 4 |
-| Worst phase between cores | 0.02 deg | 0.14 deg | 0.01 deg |
-| Frequency, code 4 | 2.282 GHz | 2.223 GHz | 2.348 GHz |
+| Worst phase between cores | 0.04 deg | 0.17 deg | 0.02 deg |
+| Frequency, code 4 | 2.435 GHz | 2.381 GHz | 2.497 GHz |
 
-The array covers 690,253 um2 (CELL.area_um2) with 16,534 fF of wiring (CELL.wiring_fF). Each tank
-node holds 572 to 585 fF of extracted capacitance, of which about 256 fF is Magic's metal 4 to metal 3 term
-over the MIM plates, where the top plate should shield it. The extracted array runs 7.6 % below the schematic
-at tt (2.282 GHz against 2.469 GHz on the array bench), so the fixed MIM has to be trimmed before the benches
-run the extraction.
+The array covers 694,434 um2 (CELL.area_um2) with 17,417 fF of wiring (CELL.wiring_fF). Each tank node holds
+552 to 563 fF of extracted capacitance, about 250 fF of it Magic's metal 4 to metal 3 term over the MIM
+plates, which the top plate should shield. The fixed MIM was trimmed for it, from 17.05 to 14.5 um a side, so
+that the extraction runs where the schematic with its wire estimates ran (2.439 against 2.440 GHz on the array
+bench at tt, before the bank's plate pull-downs). The trim follows Magic's count: if that term is not there
+in silicon, the array runs about 1.2 % higher than the benches say.
 
 ### Corner crossings and mode changes
 
 `make crossings` ran the wakeup, swing (one core), tuning, pdcur and rcouple benches once at four crossings of
 the specification's ranges, and `make modes` ran the mode-change bench at three corners. Both are outside CI,
-on the schematic, with this commit's circuits.
+with this commit's circuits and the extracted array.
 
 | Run | Result |
 |---|---|
-| ss, -40 C, VDD 1.98 V, VTANK 0.95 V | every row met except the device voltage, 2.11 V on the fast VG switch of the bias block |
-| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (451 mV) |
-| ss devices, low res and cap, ss_hot supplies | every row met, with the lowest frequency reached at 2.319 GHz |
-| ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.06 V, as at ff_hot), with the highest frequency reached at 2.527 GHz |
-| tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.55 deg at READY), but the switch pulls like 151 ohm against 39 ohm at k = 0.8 |
-| modes at tt, ss_cold, ff_hot | worst event 52.2 ns from the change to READY, 0.53 % and 0.44 deg at READY (ss_cold) |
+| ss, -40 C, VDD 1.98 V, VTANK 0.95 V | every row met except the device voltage, 2.111 V on the NMOS that lifts the fast VG string of the bias block |
+| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (454 mV) |
+| ss devices, low res and cap, ss_hot supplies | every row met, with the highest lowest frequency of the crossings, 2.333 GHz |
+| ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.066 V, as at ff_hot), with the lowest band top of any run, 2.509 GHz |
+| tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.65 deg at READY), but the switch pulls like 142 ohm against 39 ohm at k = 0.8 |
+| modes at tt, ss_cold, ff_hot | every row met; worst event 52.2 ns from the change to READY (ss_cold, every change), 0.71 % at READY (ss_cold, PD pulse) and 0.44 deg (ss_cold, one core to two); tt 51.8 ns, ff_hot 51.7 ns |
 
 The mode-change bench changes CORES from one to four, four to one, one to two and two to four while awake and
 gives PD a 3 ns pulse.
@@ -111,8 +116,9 @@ a machine of two cores. The first cut's CI took 351 CPU-minutes.
 
 The array, `ciera_array`, is drawn by one Magic script, `layout/ciera_array.tcl`, from the kit's device
 generators, and `make layout` writes `build/layout/ciera_array.gds` with our own capacitance extraction,
-`build/layout/ciera_array.spice`, in which Magic merges parallel fingers (189 MOSFETs against the 1,548 fingers
-that LVS extracts). The inductors, bias, buffer and sequencer stay schematic.
+`build/layout/ciera_array.spice`, in which Magic merges parallel fingers (213 MOSFETs against the fingers, over
+1,500, that LVS extracts) and couplings under 3 fF between two nets are taken to VSS at both ends, so every net
+keeps its capacitance (693 capacitors against 1,874). The inductors, bias, buffer and sequencer stay schematic.
 
 ![The drawn array](doc/ciera_array.png)
 
