@@ -32,15 +32,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Two benches at a time, as on the two-core machine that CI may get. With eight at a time on
-# eight cores the runs slowed each other by half (a swing run 5.4 against 3.6 minutes) and the
-# same CI took 234 CPU-minutes.
-SIGNOFF_JOBS ?= 2
-
 signoff: build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+		signoff run $$config || exit 1; \
 	done
 
 # mode changes while awake, outside CI

@@ -201,12 +201,15 @@ its extraction.
      - The clean-clone CI took 49.5 minutes and 351 CPU-minutes on eight cores, about 175 minutes on two.
      - serious
      - Every corner, sample and row kept. The wake-up run ends at 85 ns with a 10 ps step ceiling, the
-       swing run at 75 ns with 10 ps, the tuning schedule is 654 ns (its 5 ps ceiling kept, because 10 ps
-       reads every code 0.1 % low), wakeup_vtune carries the VTUNE-end device voltage through steady state
-       so swing_vtune is gone, the tank noise step is 80 ps, and rcouple runs 30 ns. Our extraction of the
-       array merges parallel fingers (189 MOSFETs against 1,548).
-     - `.ci/run` under `time` on a clean clone: 128 CPU-minutes, 22 minutes on eight cores. The 85 ns wake-up read amp_err_pct 0.62 % against 0.88 % and freq_ready_ppm 353 against 513
-       for the 120 ns, 5 ps run at ss_cold; the other wake-up figures agreed.
+       swing run at 75 ns with 10 ps (ending at 65 ns read the power 18 to 47 % high), the tuning bench has three
+       settled VTUNE points a code over 958 ns at 10 ps (0.1 % low against 5 ps), wakeup_vtune carries the
+       VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 80 ps,
+       and rcouple runs 30 ns. Our extraction of the array merges parallel fingers (213 MOSFETs) and takes
+       couplings under 3 fF to VSS.
+     - `.ci/run` under `time` on a clean clone: CI_CPU CPU-minutes, CI_WALL minutes (CI, extracted array).
+       In the first cut's schematic, the 85 ns wake-up read amp_err_pct 0.62 % against 0.88 % and
+       freq_ready_ppm 353 against 513 for the 120 ns, 5 ps run at ss_cold; the other wake-up figures agreed.
+       That check was not run again on the extraction.
    * - 14
      - Save list breaks on the extracted array
      - First extracted wake-up at tt: the save list names the schematic's hierarchy, and the flat
