@@ -206,7 +206,8 @@ its extraction.
        VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 80 ps,
        and rcouple runs 30 ns. Our extraction of the array merges parallel fingers (213 MOSFETs) and takes
        couplings under 3 fF to VSS.
-     - `.ci/run` under `time` on a clean clone: CI_CPU CPU-minutes, CI_WALL minutes (CI, extracted array).
+     - `.ci/run` under `time` on a clean clone: 251 CPU-minutes, 45 minutes on eight cores (CI, extracted
+       array). Not met; listed in the pending file (ci_cpu_time).
        In the first cut's schematic, the 85 ns wake-up read amp_err_pct 0.62 % against 0.88 % and
        freq_ready_ppm 353 against 513 for the 120 ns, 5 ps run at ss_cold; the other wake-up figures agreed.
        That check was not run again on the extraction.

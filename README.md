@@ -107,10 +107,15 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-One wake-up run (85 ns) takes about 3 minutes of one core at tt while eight runs share the machine (CI), and
-the 22 wake-up runs are still most of CI. The whole of `.ci/run` on a clean clone with an empty HOME took 19
-minutes on eight cores and 129 CPU-minutes (128.1 user and 0.8 sys under `time`), against 180 CPU-minutes for
-a machine of two cores. The first cut's CI took 351 CPU-minutes.
+The whole of `.ci/run` on a clean clone with an empty HOME, benches on the extracted array, took 45 minutes on
+eight cores and 251 CPU-minutes (250.4 user and 0.9 sys under `time`), against 180 CPU-minutes for a machine
+of two cores: not met, and listed in `signoff/pending`. Summed over its run folders, the 22 wake-up runs took
+162 minutes (7.6 minutes each while eight runs share the machine), the 12 swing runs 84, the four tuning runs
+12, rcouple 17 and pdcur 4. One wake-up run (85 ns) took about 5 minutes of one core at tt with one other run
+beside it. A run before it, with the tuning bench at 5 ps, took 234 CPU-minutes in 35 minutes. On the same
+machine the swing run of the previous commit, on the schematic array, took 221 s, against about 140 s on the
+day that its CI took 129 CPU-minutes, so the machine's speed moved these figures as much as the extraction did
+(the design failures note, "CI over its CPU budget on the extraction").
 
 ## Layout
 

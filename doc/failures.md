@@ -388,3 +388,23 @@ extraction counts 0.16 um of the contacts into l, and Magic applies the 0.35 um 
 KLayout's deck passed it. Drawing 0.51 um against the schematic's 0.5 then failed LVS, which compares resistor
 lengths within 1 %. The feed is now 0.51 um in the schematic and in the layout, the least length that passes
 both checks, and its resistance moves by under 1 %.
+
+## CI over its CPU budget on the extraction (open)
+
+The first clean-clone CI with the benches on the extracted array took 234 CPU-minutes (233.6 user, 0.8 sys)
+and 34.7 minutes on eight cores, against 180. Summed over the run folders, the 22 wake-up runs took about 108
+minutes, the 12 swing runs 65, the four tuning runs 43 (5 ps ceiling then), rcouple 11 and pdcur 3. The
+extraction itself costs little: a swing run at tt with four cores took 215 s of ngspice time on the
+extraction and 211 s on the schematic array, run side by side. The same swing run of the commit before this
+stop took 221 s, where the CI that gave 129 CPU-minutes had taken about 2.3 minutes a swing run, so this
+machine ran those decks about 1.6 times slower than on the day of that figure. Running two benches at a time
+instead of eight did not shorten the wake-up runs (about 300 s each either way) and was dropped. The tuning
+bench's 10 ps ceiling took its runs from about 10 to 6 minutes. Ending the swing run at 65 ns read the power
+18 to 47 % high, because the fast VG string still carries its 9 mA for about 10 ns after READY at ss_cold: the
+nor2_8 that turns its PMOS off starts to lift that 1100 um gate 6 ns after READY and takes it to 0.5 V in 7 ns
+more (its tap to VG has opened at READY, so only the power sees it). The swing run stays at 75 ns. Ending the wake-up earlier than 85 ns has not been checked against a 120 ns run on
+the extraction.
+
+The last CI of this stop, with the 10 ps tuning ceiling, took 251 CPU-minutes (250.4 user, 0.9 sys) and 45
+minutes: the four tuning runs fell to 12 minutes in all, but the 20 wake-up runs of the models configuration
+rose to 7.6 minutes each (from 4.9) while eight shared the machine. The row stays open.
