@@ -6,7 +6,8 @@ four NMOS cores coupled by a ring of time-variant resistive switches, trading cu
 block is transistors on the kit's devices. The array of four cores and the ring is drawn in Magic, DRC and
 LVS clean, and every bench that holds the array runs its extraction. The macro meets its wake-up, phase,
 tuning, swing, power, power-down and coupling figures at every corner and in mismatch with the extracted
-array. The device voltage at the fast, hot corner is still open (2.06 V against 1.98 V). The model, the
+array. The device voltage at the fast, hot corner is still open (2.06 V against 1.98 V), and CI runs over
+its CPU budget (251 CPU-minutes against 180). The model, the
 sequencer's testbenches and flow, and the datasheet come next.
 
 ```
