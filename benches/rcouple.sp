@@ -79,7 +79,7 @@ XG30 0 0 0 VDD VDD G30 sky130_fd_sc_hd__buf_16
 * wire loads
 * 60 fF on each tank node for the runs outside the array, and 570 fF for the drawn array's own
 * wiring and link ends: the schematic array with 630 fF a tank node runs at 2.440 GHz on the array
-* bench at tt, its extraction with 60 fF at 2.439 GHz
+* bench at tt, its extraction with 60 fF at 2.439 GHz (both before the bank's plate pull-downs)
 CWPA PA 0 630f
 CWNA NA 0 630f
 CWPB PB 0 630f

@@ -42,8 +42,8 @@ XRL30 vdd g30 0 sky130_fd_pr__res_high_po w=5.73 l=4
 * Schedule: 30 ns of start-up, then each code in turn, counting up from 0. VTUNE runs up
 * through 0, 1/2 and 1 of VDD on even codes and back down on odd ones. A code's first point
 * lasts 40 ns: the bank logic, the bank plates and the varactor gates settle through their
-* bias resistors (within 2e-4 of the final frequency 30 ns after a code change, extracted
-* array at ss_hot). After a VTUNE step the varactor gates, kicked through the varactors,
+* bias resistors (4e-4 from the final frequency 30 ns and 2e-4 from it 36 ns after code 3
+* went to 4, extracted array at ss_hot). After a VTUNE step the varactor gates, kicked through the varactors,
 * return through 4.5 kohm with about 20 ns, longest as the varactors turn on from 1/2 to 1
 * of VDD: that point lasts 56 ns and the others 32 ns. At 12 ns a point read the flat end
 * 3e-4 the wrong way, so there are three points a code, not five. The measurement finds the

@@ -13,7 +13,7 @@ XMT S TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=72.5 as=73.95 p
 
 * fixed tank capacitance
 * 3 x 14.5 um a side, trimmed for the drawn array: its wiring and link ends add about 570 fF
-* to each tank node, and the extraction runs at 2.439 GHz on the array bench at code 4, tt
+* to each tank node, and the extraction runs at 2.435 GHz on the array bench at code 4, tt (CI)
 XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XCFP1 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 XCFP2 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
@@ -65,8 +65,9 @@ XRP0 PA0 BIAS0 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN0 NA0 BIAS0 VSS sky130_fd_pr__res_high_po_0p35 l=20
 * Plate pull-downs, about 2 kohm once the bit is on. Through the 20 kohm resistors alone
 * the plates of a bit that turned on took over 60 ns to fall from VG, and the switch ran
-* weak until they had: the frequency was still moving 1e-3 after 60 ns at ss_hot. Off,
-* their gates sit at VSS and the plates above it.
+* weak until they had: 40 ns after code 3 went to 4 at ss_hot the frequency was still
+* 1.2e-3 (schematic) and 5e-3 (extracted) from its final value. Off, their gates sit at
+* VSS and the plates above it.
 XPP0 PA0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPN0 NA0 G0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, DC only

@@ -31,7 +31,7 @@ set lines [split [read $handle] "\n"]
 close $handle
 # A coupling capacitor under 3 fF between two nets other than VSS moves to VSS at both ends, so
 # each net keeps its whole capacitance. Of 1,874 capacitors about 1,350 are such, 4 % of the
-# total; they took a fifth of a run's time in the matrix and moved no figure of the array bench.
+# total; they took a fifth of the array bench's ngspice time and moved none of its figures.
 set lump 3.0
 proc femto {text} {
     if {![regexp {^([0-9.eE+-]+)([afpnu]?)$} $text - value unit]} { error "capacitance $text" }

@@ -82,8 +82,9 @@ ring links' switches crossed on one side) is caught by LVS.
 | Frequency, code 4 | 2.435 GHz | 2.381 GHz | 2.497 GHz |
 
 The array covers 694,434 um2 (CELL.area_um2) with 17,417 fF of wiring (CELL.wiring_fF). Each tank node holds
-552 to 563 fF of extracted capacitance, about 250 fF of it Magic's metal 4 to metal 3 term over the MIM
-plates, which the top plate should shield. The fixed MIM was trimmed for it, from 17.05 to 14.5 um a side, so
+552 to 563 fF of extracted capacitance (`python3 -m ciera_measure.nodecap` on our extraction), about 250 fF of
+it Magic's metal 4 to metal 3 term over the MIM plates (84 aF/um2 over their area), which the top plate should
+shield. The fixed MIM was trimmed for it, from 17.05 to 14.5 um a side, so
 that the extraction runs where the schematic with its wire estimates ran (2.439 against 2.440 GHz on the array
 bench at tt, before the bank's plate pull-downs). The trim follows Magic's count: if that term is not there
 in silicon, the array runs about 1.2 % higher than the benches say.
