@@ -21,6 +21,10 @@ XLOAD lop lon vdrv 0 div2_load
 * PD held past the end of the run, CLK at 200 MHz, every bank switch on
 XSTIM clk pd cores1 cores0 bank2 bank1 bank0 vtune vdrv 0 stimulus tpd=1 cores=4 code=7 vtune_frac=1
 
+* KLU solves these transients to the same figures as ngspice's default Sparse solver, in a
+* quarter less CPU time (wake-up at tt, both solvers). It is kept out of .noise decks.
+.option klu
+
 .control
 set num_threads=1
 tran 10p 60n

@@ -139,6 +139,10 @@ VSWC SWC 0 1
 VSWD SWD SWC 0.5m
 VSWS SWC SWS 0.5m
 
+* KLU solves these transients to the same figures as ngspice's default Sparse solver, in a
+* quarter less CPU time (wake-up at tt, both solvers). It is kept out of .noise decks.
+.option klu
+
 .control
 set num_threads=1
 set filetype=binary

@@ -39,6 +39,10 @@ XN3N xdut.n3 0 tank_noise
 * waveforms for the figures
 .save i(vdd) i(vtank) i(viref)
 
+* KLU solves these transients to the same figures as ngspice's default Sparse solver, in a
+* quarter less CPU time (wake-up at tt, both solvers). It is kept out of .noise decks.
+.option klu
+
 .control
 set num_threads=1
 set filetype=binary

@@ -101,6 +101,10 @@ XNN3 n3 0 tank_noise
 
 * A 10 ps step ceiling reads every code 0.1 % low against 5 ps (band top 2.5285 against
 * 2.5318 GHz at ss_hot, bottom 2.2873 against 2.2893 GHz at ff_hot), for 40 % less time.
+* KLU solves these transients to the same figures as ngspice's default Sparse solver, in a
+* quarter less CPU time (wake-up at tt, both solvers). It is kept out of .noise decks.
+.option klu
+
 .control
 set num_threads=1
 tran 2p 958n 0 10p

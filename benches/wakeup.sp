@@ -43,11 +43,22 @@ XSENSE sense xdut.xbias.line 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 
 * waveforms for the figures
 .save v(pd) v(ready) v(xdut.pre) i(vsense)
 
+* KLU solves these transients to the same figures as ngspice's default Sparse solver, in a
+* quarter less CPU time (wake-up at tt, both solvers). It is kept out of .noise decks.
+.option klu
+
 .control
 set num_threads=1
 set filetype=binary
-* The figures have settled by 85 ns, and a 10 ps step ceiling moves none of them.
-tran 5p 85n 0 10p
+* 120 ns: after PRE falls the mirror diode alone settles the tail line, with a time constant of
+* 35 to 50 ns, from where the precharge left it (3.7 % off in the third ss_cold mismatch sample), and
+* the amplitude and frequency follow. Ended at 85 ns, this run read amp_err_pct 0.76 % against
+* 1.12 % and freq_ready_ppm 500 against 753 at ss_cold; its third mismatch sample there read 702
+* ppm in the last CI run at 85 ns and 1041 ppm at 120 ns (design failures, wake-up figures still
+* moving at 85 ns).
+* A 10 ps step ceiling moved every figure by under 0.1 % against 5 ps on the first cut's
+* wake-up at tt.
+tran 5p 120n 0 10p
 write wakeup.raw
 .endc
 

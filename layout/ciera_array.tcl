@@ -459,7 +459,16 @@ set link [build $link_rows $link_sides {G VSS} {NA PA PB NB} 0 30.0]
 
 set core_ports {P N TAIL B2 B1 B0 VTUNE VG CEN SLEEP VDD VSS}
 set core_sides [dict create P {-3.0 2.0} N {3.0 2.0}]
-foreach net {VSS VDD VG VTUNE SLEEP} { dict set core_sides $net {left 1.3} }
+# The kick line falls by VDD as the core starts. Beside BIAS2 (18 fF) it pulled that node 0.14 V
+# below VSS at ff_hot, so it runs between the VSS and VDD spines; at the right edge its trunk
+# crossed the N half and took a quarter of the kick back. Each plate bias spine runs between its
+# own two plates, whose swings cancel on it, and the tail line, which steps by 0.8 V as the core
+# starts or stops, runs alone at the right edge.
+dict set core_sides VSS {left 1.3}
+dict set core_sides KICK {left 0.6}
+foreach net {VDD VG VTUNE SLEEP} { dict set core_sides $net {left 1.3} }
+foreach net {S PA2 BIAS2 NA2 PA1 BIAS1 NA1 PA0 BIAS0 NA0} { dict set core_sides $net {left 0.6} }
+dict set core_sides TAIL {right 0.6}
 
 # The side links reach from the core's axis towards its outer edge, and must clear the
 # supply spines there.

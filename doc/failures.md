@@ -211,7 +211,31 @@ With the benches on the extracted array the worst is 2.061 V at ff_hot (wakeup),
 15 mV of it: the bank's bias switch of a bit that is on, whose drain (the bit's bias node) dips 0.14 V below
 VSS as CEN starts the core while its gate sits near VDD (2.061 V); the NMOS that lifts the fast VG string
 (2.057 V); PRE_B on the line switch's dummy (2.056 V); and the varactor gates' hold line in each core, 70 mV
-above VDD as CEN rises (2.051 V). A third attempt has not been made; the row stays open with these figures.
+above VDD as CEN rises (2.051 V).
+
+The third attempt went after the largest of these. In the drawn core the kick line, which falls by VDD as CEN
+starts the core, ran on a metal 4 spine beside the spine of BIAS2 for the whole height of the core, 18 fF
+against the bias node's 0.2 pF, and the tail line sat on its other side. The core's layout script now runs the
+kick spine between the VSS and VDD spines, each plate bias spine between its own two plates, whose swings
+cancel on it, and the tail line alone at the core's right edge. The largest coupling to a bias node is now
+10 fF, to SLEEP, and the bias node's dip as CEN starts the core is under 2 mV; its largest is 13 mV as SLEEP
+falls, while the gate still sits at VDD, and the bias switch reads 1.992 V. A first try put the kick spine at
+the right edge too: its trunk then crossed the N half, 5 fF against the 18 fF kick capacitor on P, and the
+weaker kick left the cores 1.06 deg apart at ss_cold against 0.33 deg (0.23 deg now).
+
+The wake-up at ff_hot on the new extraction reads 2.057 V, from the NMOS that lifts the fast VG string (its
+gate carried 77 mV above VDD by its own source as the string comes up), then PRE_B on the line switch's dummy
+(2.056 V, the Miller step of its inv_8 as PRE_D rises), the varactor hold lines (2.048 V), RD on the line
+switch (2.046 V), the varactor well and the bank gate bleeder nodes as VG rises (2.035 V), and the PMOS
+switches on VGTOP and REF as BIASEN_B falls (2.028 V). In all 123 devices pass 1.98 V, and nearly every logic
+line in the analog blocks (CEN, CEN_B, BIASEN_B, PRE_LATE, VGF_TAP, READY) passes VDD by 1 to 20 mV on its own
+edges.
+
+Analysis: at ff_hot the limit equals VDD, so a node driven to a rail may not pass it by a millivolt, and the
+blocks hold some twenty such lines that do. The second attempt moved the bias block's logic to a dropped
+supply and still read 1.995 V at its best, with the power at 37.5 mW; the kicks that remain come from the
+switches' own gate and channel charge, which a stiffer driver halves and never removes. The row stays open with
+2.057 V after three recorded attempts.
 
 ## Line dropped as PRE fell
 
@@ -388,6 +412,20 @@ extraction counts 0.16 um of the contacts into l, and Magic applies the 0.35 um 
 KLayout's deck passed it. Drawing 0.51 um against the schematic's 0.5 then failed LVS, which compares resistor
 lengths within 1 %. The feed is now 0.51 um in the schematic and in the layout, the least length that passes
 both checks, and its resistance moves by under 1 %.
+
+## Wake-up figures still moving at 85 ns
+
+The wake-up run ended at 85 ns. Checked once against a 120 ns run at ss_cold, as the design review asked, the
+figures had not settled: amp_err_pct 0.76 % against 1.12 %, freq_ready_ppm 500 against 753, precharge_err_pct
+1.44 % against 1.92 %. After PRE falls the mirror diode alone holds the tail line, and it carries the line's
+17 pF or so from 50 uA, so it corrects what the precharge left with a time constant of 35 to 50 ns; the tail
+current and with it the amplitude creep up for over 100 ns, and the frequency falls with the amplitude. In the
+mismatch samples the precharge leaves the line further off, because the line settles at the 5/0.5 diode's
+own threshold while the replica sets it from a 300/0.5 device: in the eight ss_cold samples at 120 ns the
+precharge error reached 3.3 % and freq_ready_ppm 1030 in the fifth (two of eight above 1000), where the 85 ns
+runs of the last CI had read at most 702. The run is now 120 ns long, so wake_frequency_mismatch misses its
+1000 ppm in CI and stands in the pending list. The mend in view is a precharge that leaves the line at the
+diode's own level rather than the replica's; no attempt at it has been made yet.
 
 ## CI over its CPU budget on the extraction (open)
 
