@@ -50,15 +50,14 @@ XSENSE sense xdut.xbias.line 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 
 .control
 set num_threads=1
 set filetype=binary
-* 120 ns: after PRE falls the mirror diode alone settles the tail line, with a time constant of
-* 35 to 50 ns, from where the precharge left it (3.7 % off in the third ss_cold mismatch sample), and
-* the amplitude and frequency follow. Ended at 85 ns, this run read amp_err_pct 0.76 % against
-* 1.12 % and freq_ready_ppm 500 against 753 at ss_cold; its third mismatch sample there read 702
-* ppm in the last CI run at 85 ns and 1041 ppm at 120 ns (design failures, wake-up figures still
+* 85 ns, checked against 120 ns runs at ss_cold, nominal and eight mismatch samples: every figure
+* within 25 ppm, 0.07 % or 0.01 deg of the 120 ns reading. Before the bias block's mirror diode
+* went to 200 uA it settled the tail line with a time constant of 35 to 50 ns: the samples read at
+* most 702 ppm at 85 ns and up to 1041 ppm at 120 ns (design failures, wake-up figures still
 * moving at 85 ns).
 * A 10 ps step ceiling moved every figure by under 0.1 % against 5 ps on the first cut's
 * wake-up at tt.
-tran 5p 120n 0 10p
+tran 5p 85n 0 10p
 write wakeup.raw
 .endc
 

@@ -23,19 +23,32 @@ Xpre_late_inv PRE_LATE VSS VSS VDD VDD PRE_LATE_B sky130_fd_sc_hd__inv_1
 * The NMOS closes a gate later than the PMOS. Its gate overlap lifted the pin, held only by
 * the outside current source, from VDD to 2.1 V at ff_hot; now the PMOS has already tied the
 * pin to the diode when that edge arrives.
-Xiso_n IREF BIASEN_LATE REF VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ lvt passes 0.85 V from a 1.62 V gate at ss_cold, long L for leakage
-Xiso_p REF BIASEN_B IREF VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ conducts while the pin is still high at wake-up
+Xiso_n IREF BIASEN_LATE RIN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ lvt passes 0.85 V from a 1.62 V gate at ss_cold, long L for leakage
+Xiso_p RIN BIASEN_B IREF VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ conducts while the pin is still high at wake-up
+Xrin_pull RIN BIASEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The pin's 50 uA is multiplied by four before the mirror diode. The line holds about 8 pF of
+* tail gates, and once PRE has fallen the diode alone corrects what the precharge left, with a
+* time constant of that capacitance over the diode's gm. With a 5 um diode at 50 uA it was 35 to
+* 50 ns at ss_cold, and two of eight mismatch samples there ran over 1000 ppm from their final
+* frequency at READY. Four times the current at the same density is four times the gm, and the
+* larger diode matches the precharge replica better.
+Xin RIN RIN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one tail finger at 50 uA
+Xup PU RIN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ four fingers, 200 uA
+Xpud PU PU VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ long L, because the two PMOS drains sit up to 0.3 V apart
+Xpuo REF PU VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+Xpu_pull PU BIASEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS pair off in power-down
 Xref_pull REF BIASEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Mirror diode, 1/100 of a core tail
-Xdiode REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Mirror diode, 1/25 of a core tail, four of its fingers at 200 uA
+Xdiode REF REF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * Precharge current, an NMOS copy of IREF into a PMOS mirror
 * Every copy must see the drain voltage of the device it copies, or the replica's current moves
 * with VDD. Unmatched, the line ran 17 % high in tail current at ff_hot and 7 % low at ss_cold.
 * The PMOS mirror is cascoded at wide swing. The NMOS copy and the replica get cascodes at one
 * density from a common bias, so they sit at one drain voltage whatever PB does.
-Xcopy COPYN REF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ 6x the diode, 300 uA, light enough for IREF to slew
+Xcopy COPYN REF VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ 1.5x the diode, 300 uA
 Xcopy_cas COPY VCN COPYN VSS sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ same density as the replica's cascode
 Xcopy_sw PB PRE_LATE COPY VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16  $ small drop
 Xpb_pull PB PRE_LATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -47,7 +60,7 @@ Xpout PO PB PS2 VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.4
 Xpcas RD PC PO VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98  $ same density as the input cascode
 
 * PMOS cascode bias, a diode at the cascodes' density
-Xcopyb COPYB REF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ four diode units, 200 uA, so PC settles before CEN
+Xcopyb COPYB REF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ the diode's size, 200 uA, so PC settles before CEN
 Xcopyb_sw PC PRE_LATE COPYB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpcb_sw PS3 PRE_LATE_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpcb PC PC PS3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 200 uA; the size sets the mirror's drains, traded between ss_cold and ff_hot

@@ -417,15 +417,23 @@ both checks, and its resistance moves by under 1 %.
 
 The wake-up run ended at 85 ns. Checked once against a 120 ns run at ss_cold, as the design review asked, the
 figures had not settled: amp_err_pct 0.76 % against 1.12 %, freq_ready_ppm 500 against 753, precharge_err_pct
-1.44 % against 1.92 %. After PRE falls the mirror diode alone holds the tail line, and it carries the line's
-17 pF or so from 50 uA, so it corrects what the precharge left with a time constant of 35 to 50 ns; the tail
+1.44 % against 1.92 %. After PRE falls the mirror diode alone holds the tail line, and it drives the line's
+8 pF or so of tail gates from 50 uA, so it corrects what the precharge left with a time constant of 35 to 50
+ns; the tail
 current and with it the amplitude creep up for over 100 ns, and the frequency falls with the amplitude. In the
 mismatch samples the precharge leaves the line further off, because the line settles at the 5/0.5 diode's
 own threshold while the replica sets it from a 300/0.5 device: in the eight ss_cold samples at 120 ns the
 precharge error reached 3.3 % and freq_ready_ppm 1030 in the fifth (two of eight above 1000), where the 85 ns
-runs of the last CI had read at most 702. The run is now 120 ns long, so wake_frequency_mismatch misses its
-1000 ppm in CI and stands in the pending list. The mend in view is a precharge that leaves the line at the
-diode's own level rather than the replica's; no attempt at it has been made yet.
+runs of the last CI had read at most 702.
+
+The mend is a faster diode. The bias block multiplies the pin's 50 uA by four (a 5 um input diode, a
+four-finger NMOS copy and a 40/1 PMOS pair) into a 20 um mirror diode at the tails' density, so the diode's
+gm is four times larger and its area matches the replica better. The same eight ss_cold samples at 120 ns
+then read freq_ready_ppm 150 at worst (47 ppm nominal), amp_err_pct 0.28 % and precharge_err_pct 2.6 %, and
+the wake-up figures at 85 ns, taken from the same runs, lie within 25 ppm, 0.07 % and 0.01 deg of those at
+120 ns, so the run stays at 85 ns. A slow part remains (freq_ready_ppm of the first sample reads 89, 125 and
+150 ppm at 70, 85 and 120 ns). At tt the frequency after wake-up rose from 2.431 to 2.438 GHz with the
+tail current that the new mirror sets.
 
 ## CI over its CPU budget on the extraction (open)
 
