@@ -15,7 +15,7 @@ CELLS := $(wildcard ip/*.sp)
 SAVE_LIST := build/save/save_macro.sp
 
 # A cell that the configuration names with an extracted netlist is read from that netlist.
-$(SAVE_LIST): signoff/ciera.toml $(CELLS) $(SEQ_DIR)/ciera_seq.spice $(LAYOUT_DIR)/ciera_array.spice \
+$(SAVE_LIST): signoff/ciera.toml $(wildcard signoff/cells/*.toml) $(CELLS) $(SEQ_DIR)/ciera_seq.spice $(LAYOUT_DIR)/ciera_array.spice \
 		ciera_measure/savelist.py ciera_measure/devices.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m ciera_measure.savelist signoff/ciera.toml $@ $(CELLS) $(SEQ_DIR)/ciera_seq.spice

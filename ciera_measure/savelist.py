@@ -1,8 +1,9 @@
 """Writes the .save lines that every whole-macro bench needs for the device-voltage figure.
 
 Usage: python3 -m ciera_measure.savelist CONFIG OUT FILE...
-The files are the macro's cells and levels as the decks include them. A cell that CONFIG lists
-with an extracted netlist is read from that netlist instead, because the benches simulate it.
+The files are the macro's cells and levels as the decks include them. A cell that CONFIG, or a
+file that it includes, lists with an extracted netlist is read from that netlist instead, because
+the benches simulate it.
 The cells are instantiated as XDUT of ciera_top, as in the benches.
 """
 
@@ -19,19 +20,55 @@ PER_LINE = 6
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
-def extracted_cells(config_text):
-    """{cell name: extracted netlist path} of the configuration's [[cell]] entries."""
+def _config(text, name):
     try:
-        config = tomllib.loads(config_text)
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise MeasureError(f"configuration is not TOML: {error}") from None
+        raise MeasureError(f"{name} is not TOML: {error}") from None
+
+
+def _extracted(entries):
     cells = {}
-    for entry in config.get("cell", []):
+    for entry in entries:
         if "name" not in entry:
             raise MeasureError("a [[cell]] entry has no name")
         if entry.get("extracted"):
             cells[entry["name"].lower()] = entry["extracted"]
     return cells
+
+
+def extracted_cells(config_text):
+    """{cell name: extracted netlist path} of the configuration's own [[cell]] entries."""
+    return _extracted(_config(config_text, "configuration").get("cell", []))
+
+
+def config_cells(path, _open=()):
+    """The [[cell]] entries of a configuration file and of the files that it includes, whose
+    paths are taken from the project's root, as signoff takes them."""
+    real = os.path.realpath(path)
+    if real in _open:
+        raise MeasureError(f"{path} includes itself")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read configuration {path}: {error.strerror}") from None
+    config = _config(text, path)
+    include = config.get("include", [])
+    if isinstance(include, str):
+        include = [include]
+    if not isinstance(include, list) or not all(isinstance(item, str) for item in include):
+        raise MeasureError(f"the include of {path} is neither a path nor a list of paths")
+    entries = []
+    for item in include:
+        entries.extend(config_cells(item, _open + (real,)))
+    entries.extend(config.get("cell", []))
+    return entries
+
+
+def extracted_in_config(path):
+    """{cell name: extracted netlist path} of a configuration file with its includes."""
+    return _extracted(config_cells(path))
 
 
 def simulated_files(paths, extracted):
@@ -71,8 +108,7 @@ def save_lines(cell_texts):
 def main(argv):
     if len(argv) < 4:
         raise MeasureError("usage: python3 -m ciera_measure.savelist CONFIG OUT FILE...")
-    with open(argv[1]) as handle:
-        extracted = extracted_cells(handle.read())
+    extracted = extracted_in_config(argv[1])
     files = simulated_files(argv[3:], extracted)
     texts = []
     for path in files:

@@ -1,7 +1,7 @@
 import pytest
 
 from ciera_measure import MeasureError
-from ciera_measure.savelist import extracted_cells, save_lines, simulated_files
+from ciera_measure.savelist import extracted_cells, extracted_in_config, save_lines, simulated_files
 
 CONFIG = """
 include = "signoff/ciera.limits.toml"
@@ -51,6 +51,33 @@ def test_extracted_cells_known_answer():
 
 def test_extracted_cells_none_without_extraction():
     assert extracted_cells('[[cell]]\nname = "ciera_seq"\nnetlist = "x"\n') == {}
+
+
+def test_extracted_cell_found_in_an_included_file(tmp_path, monkeypatch):
+    # include paths are taken from the project's root, as signoff takes them
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "cells").mkdir()
+    write(tmp_path, "cells/array.toml", '[[cell]]\nname = "ciera_array"\nextracted = "EXTRACTED"\n')
+    write(tmp_path, "limits.toml", 'kind = "models"\n')
+    write(tmp_path, "top.toml", 'include = ["limits.toml", "cells/array.toml"]\n'
+          '[[cell]]\nname = "ciera_seq"\nnetlist = "x"\n')
+    assert extracted_in_config("top.toml") == {"ciera_array": "EXTRACTED"}
+    write(tmp_path, "one.toml", 'include = "cells/array.toml"\n')
+    assert extracted_in_config("one.toml") == {"ciera_array": "EXTRACTED"}
+
+
+def test_missing_or_circular_include_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write(tmp_path, "top.toml", 'include = ["nothere.toml"]\n')
+    with pytest.raises(MeasureError):
+        extracted_in_config("top.toml")
+    write(tmp_path, "a.toml", 'include = "b.toml"\n')
+    write(tmp_path, "b.toml", 'include = "a.toml"\n')
+    with pytest.raises(MeasureError):
+        extracted_in_config("a.toml")
+    write(tmp_path, "bad.toml", 'include = 3\n')
+    with pytest.raises(MeasureError):
+        extracted_in_config("bad.toml")
 
 
 def test_garbled_config_fails():

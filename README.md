@@ -133,7 +133,10 @@ One core cell is placed four times around the centre, mirrored about both axes, 
 device and its tank nodes reach the ring at the inner side and the inductor at the outer edge. Inside the core,
 devices sit in rows, and each terminal leaves its device on metal 2 (metal 4 for a MIM plate) straight into the
 channel beside its row, where every net has one metal 3 trunk. Trunks of a net meet on a metal 4 spine at the
-cell's side, except the tank nodes P and N, whose 2 um spines run up the core's axis. The bank bits, fixed
+cell's side, except the tank nodes P and N, whose 2 um spines run up the core's axis. The spines are ordered
+so that no weakly held node runs beside a line that steps: the start kick's spine lies between the VSS and VDD
+spines, each bank bit's plate bias spine between its own two plates, and the tail line alone at the inner
+edge. The bank bits, fixed
 capacitors, coupling capacitors and varactors have their P and N halves mirrored about that axis with the bank
 switch on it. The varactor well's two decoupling MIMs sit in a row of their own, one each side of the
 axis, and the start kick's driver shares the supply row with the gate hold, so neither touches the tank's
@@ -187,8 +190,9 @@ only while both terminals sit a threshold below it, so their coupling resistance
 
 The sequencer counts clock edges after PD falls. As PD falls, the cores' supply bleeders turn on and a fast
 copy of the VG divider starts to drive VG, which it holds until READY. At the second edge the bias, the
-buffer bias and the precharge come on: PRE copies 3 mA from IREF through cascoded mirrors into a diode replica
-of the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
+buffer bias and the precharge come on. The bias multiplies IREF's 50 uA by four into a mirror diode at the
+tails' current density, and PRE copies 3 mA from that diode through cascoded mirrors into a diode replica of
+the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
 P node through a small MIM, so all cores start from the same state, and each core holds its varactor gates at
 VG until that edge. PRE falls at the fifth edge, leaving the IREF mirror to hold the tails within 3 % of their
 final current, and READY rises at the tenth. A change of CORES while awake runs the same count again from the
@@ -202,7 +206,7 @@ third edge.
 | `rtl/`, `syn/`, `mk/` | the sequencer, its Yosys script and the netlist writer that gives the kit-cell SPICE netlist |
 | `benches/` | ngspice decks, one a bench, the bench library (reference source, divider load, tank noise, stimulus), and the configurations of the mode-change and crossing runs outside CI |
 | `ciera_measure/` | measurements in Python: raw files, frequency, amplitude and phase from zero crossings, R_eq over the cycle, the resistor-calibrated phase pull, device voltages |
-| `signoff/` | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits (a copy, never edited), the pending list, and under `cells/` the drawn array's and the sequencer's cell entries that every configuration includes |
 | `tests/` | unit tests of the measurements; `cases/` holds the small inputs that the project writes, `faults/` the planted faults |
 | `layout/` | the array's Magic script, our extraction script and the picture script |
 | `doc/` | the design review table, the design failures and the array picture |
