@@ -23,7 +23,7 @@ XLOAD lop lon vdrv 0 div2_load
 XSTIM clk pdunused c1unused c0unused bank2 bank1 bank0 vtune vdrv 0 stimulus tpd=5n code=4 vtune_frac=0.5
 
 * core count 1, then 4 at 70 ns, 1 at 140 ns, 2 at 210 ns, 4 at 280 ns
-* Every corner of these waveforms sits off the 80 ps grid of the noise sources' breakpoints.
+* Every corner of these waveforms sits off the 164 ps grid of the noise sources' breakpoints.
 * Where two breakpoints met, ngspice stopped on "timestep too small".
 VC1 c1s 0 pwl(0 0 70.02n 0 70.13n {vdd} 140.02n {vdd} 140.13n 0 280.02n 0 280.13n {vdd})
 RC1 c1s cores1 1k

@@ -27,8 +27,8 @@ Plan review
      - serious
      - PRE stays high two edges after CEN. A switched diode replica fed with 3 mA copied from IREF
        charges the enabled tail gates.
-     - wakeup at every corner and in mismatch (CI): amp_err_pct 1.00 % at worst (ss_cold sample 5),
-       four cores locked.
+     - wakeup at every corner and in mismatch (CI, extracted array): amp_err_pct 0.24 % at worst (ss_cold
+       sample 1), four cores locked.
    * - 2
      - CORES change without precharge
      - ss_cold, one core to four while awake: three grounded tail gates pulled the line down and
@@ -44,14 +44,15 @@ Plan review
      - ss_cold: with its gate on the tank, the varactor needed VTUNE above 1.95 V.
      - serious
      - The varactor is coupled through 3.65 pF of MIM and its gates are biased at VG, about VDD/3.
-     - tuning at every corner, five VTUNE points a code (CI): least overlap 27.8 MHz (ss_cold).
+     - tuning at every corner, three VTUNE points a code (CI, extracted array): least overlap 30.1 MHz
+       (ss_cold).
    * - 4
      - Ring gate ripple above the device limit
      - ff_hot: the P and N switches' channel charge adds at 2 f0 and lifts a gate line at 1.98 V.
      - serious
      - Each gate line has 5 pF of local MIM, a 300 ohm series resistor and a bleeder that holds it
        about 30 mV below VDD. Kit buf_16 cells drive the lines.
-     - swing and wakeup vmax_v (CI): 1.93 V at tt. At ff_hot the row is open at 2.06 V, set by the
+     - swing and wakeup vmax_v (CI): 1.93 V at tt. At ff_hot the row is open at 2.057 V, set by the
        bias block's logic lines, not by the ring's gate lines.
    * - 5
      - Clock into power-down current
@@ -83,7 +84,7 @@ Plan review
      - Biased full-size dummies cost 16 mW; unbiased ones detune core 0.
      - moderate
      - Dummy pairs of the buffer's size on cores 1 to 3, each with a 0.3 mA tail enabled with its core.
-     - phase_ss_deg 0.48 deg at worst (ss_cold sample 1) and power 26.9 mW at tt (CI).
+     - phase_ss_deg 0.93 deg at worst (ss_cold sample 6) and power 26.2 mW at tt (CI, extracted array).
    * - 10
      - Coupling check at the wrong amplitude
      - ss_cold: R_eq taken from in-phase waveforms is 20 to 43 % off.
@@ -95,9 +96,11 @@ Plan review
      - CPU time understated
      - trrandom's breakpoints cost four times the points at a 5 ps step.
      - moderate
-     - An 80 ps noise step, scaled to keep 4kT/R_p at f0. A 50 ps step coincides with the clock's
-       breakpoints and stopped ngspice on "timestep too small"; 40 and 80 ps do not.
-     - One 85 ns wake-up run takes about 4 minutes of one core at tt. The CI time is finding 13.
+     - A 164 ps noise step, scaled to keep 4kT/R_p at f0 (80 ps until the CI budget work). A 50 ps step
+       coincides with the clock's breakpoints and stopped ngspice on "timestep too small", and so did 160 ps
+       at the 120 ns end of a run; no multiple of 164 ps meets a bench's edge or end.
+     - One 85 ns wake-up run takes about 157 s of one core while eight share the machine (CI). The CI time is
+       finding 13.
    * - 12
      - READY is a timed flag
      - IREF absent at PD release: READY still rises at the tenth edge.
@@ -134,7 +137,7 @@ Second review of the plan
      - Each core holds its varactor gates at VG through a switch until its CEN rises, and PRE adds a
        50 ohm divider so that VG settles within one clock period.
      - Project row device_voltage_wake_vtune at ff_hot, VTUNE at 0 and VDD, wake-up into steady
-       state: open at 2.06 V (CI), set by the bias block's logic lines rather than by the varactor.
+       state: open at 2.057 V (CI), set by the bias block's logic lines rather than by the varactor.
 
 First runs of the whole macro
 -----------------------------
@@ -203,14 +206,15 @@ its extraction.
      - Every corner, sample and row kept. The wake-up run ends at 85 ns with a 10 ps step ceiling, the
        swing run at 75 ns with 10 ps (ending at 65 ns read the power 18 to 47 % high), the tuning bench has three
        settled VTUNE points a code over 958 ns at 10 ps (0.1 % low against 5 ps), wakeup_vtune carries the
-       VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 80 ps,
-       and rcouple runs 30 ns. Our extraction of the array merges parallel fingers (213 MOSFETs) and takes
-       couplings under 3 fF to VSS.
-     - `.ci/run` under `time` on a clean clone: 251 CPU-minutes, 45 minutes on eight cores (CI, extracted
-       array). Not met; listed in the pending file (ci_cpu_time).
-       In the first cut's schematic, the 85 ns wake-up read amp_err_pct 0.62 % against 0.88 % and
-       freq_ready_ppm 353 against 513 for the 120 ns, 5 ps run at ss_cold; the other wake-up figures agreed.
-       That check was not run again on the extraction.
+       VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 164 ps,
+       rcouple runs 30 ns, and every transient bench runs ngspice's KLU solver. Our extraction of the array
+       merges parallel fingers (213 MOSFETs) and takes couplings under 3 fF to VSS.
+     - `.ci/run` under `time` on a clean clone: 111.8 CPU-minutes, 17.4 minutes on eight cores (CI,
+       extracted array); the 20 wake-up runs took 157 s each with eight sharing the machine.
+       The 85 ns wake-up was checked against 120 ns runs at ss_cold, nominal and eight samples, from the
+       same runs: every figure within 25 ppm, 0.07 % or 0.01 deg. Before the bias block's mirror diode went
+       to 200 uA the same check failed (freq_ready_ppm 702 at 85 ns, 1041 at 120 ns in the samples; design
+       failures, wake-up figures still moving at 85 ns).
    * - 14
      - Save list breaks on the extracted array
      - First extracted wake-up at tt: the save list names the schematic's hierarchy, and the flat
@@ -218,9 +222,10 @@ its extraction.
      - serious
      - The save list is built from the netlists that the benches simulate: a cell that the configuration
        names with an extracted netlist is read from it, and a missing one fails the build.
-     - Unit tests of the save list on an extracted netlist. Every bench that holds the array runs the
-       extraction (CI), and vmax_v covers its nets: the worst device at ff_hot is the extracted array's bank
-       bias switch of a bit that is on (2.061 V, wakeup, ff_hot).
+     - Unit tests of the save list on an extracted netlist and on a configuration that includes the
+       array's entry. Every bench that holds the array runs the extraction (CI), and vmax_v covers its nets:
+       the extracted array's bank bias switch of a bit that is on read 2.061 V at ff_hot until the layout
+       kept the kick line off its bias node (1.992 V now), and the varactor hold lines read 2.048 V.
    * - 15
      - Ring decoupling MIMs beyond the generator
      - The generator draws cap_mim_m3_1 up to 30 um a side; one 50 um unit cannot be drawn.
@@ -233,10 +238,10 @@ its extraction.
      - moderate
      - Outside loads in ciera_top and the tuning bench, with the buffer's and dummies' input pairs in the
        tuning bench.
-     - The drawn tank nodes hold 552 to 563 fF, about 250 fF of it Magic's metal 4 to metal 3 term over
+     - The drawn tank nodes hold 553 to 564 fF, about 250 fF of it Magic's metal 4 to metal 3 term over
        the MIM plates, against 210 fF planned. The fixed MIM went from 17.05 to 14.5 um a side and the
-       link-end estimates left ciera_top and the tuning bench. On the extraction (CI): band top 2.529 GHz
-       (ss_hot), bottom 2.287 GHz (ff_hot), least overlap 31.1 MHz (ss_cold), and 2.431 GHz after wake-up at
+       link-end estimates left ciera_top and the tuning bench. On the extraction (CI): band top 2.530 GHz
+       (ss_hot), bottom 2.287 GHz (ff_hot), least overlap 30.1 MHz (ss_cold), and 2.438 GHz after wake-up at
        code 4, tt. The trim follows Magic's count; without the MIM term the array would run about 1.2 %
        higher.
    * - 17
@@ -247,14 +252,19 @@ its extraction.
        density. The fast one is a copy at 1/76 of the resistance on a tap switch with charge dummies, and it
        holds VG from PD's fall to READY, so the varactor gates finish settling before READY rather than
        before CEN.
-     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 499 ppm at worst over the corners (ss_cold) and 702 ppm in the eight ss_cold samples (sample 3) (CI).
+     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 45 ppm at worst over the corners (tt) and
+       125 ppm in the samples (ss_cold sample 1) (CI). These rows needed a faster mirror diode as well (finding
+       18): at 120 ns two of eight ss_cold samples read over 1000 ppm before it.
    * - 18
      - Precharge error sets the amplitude error
      - ss_cold: the tail line 20 % low when PRE fell, amp_err_pct 5.0 to 5.5 %.
      - moderate
      - Cascodes put the PMOS mirror, the NMOS copy and the replica at matched drain voltages, and the
-       line switch is a 200 um NMOS with a half-size dummy that takes back its charge.
-     - Rows precharge and precharge_mismatch (5 %): 1.51 % at worst over the corners (ss_hot) and 3.02 % in the samples (ss_cold sample 3) (CI). amp_err_pct 0.74 % at ss_cold and 1.05 % in the samples (CI).
+       line switch is a 200 um NMOS with a half-size dummy that takes back its charge. The pin's 50 uA is
+       multiplied by four into a 20 um mirror diode, so that the diode corrects what the precharge leaves
+       four times faster (its 5 um, 50 uA predecessor took 35 to 50 ns at ss_cold).
+     - Rows precharge and precharge_mismatch (5 %): 1.77 % at worst over the corners (ss_cold) and 2.59 % in
+       the samples (ss_cold sample 5) (CI). amp_err_pct 0.07 % at ss_cold and 0.24 % in the samples (CI).
    * - 19
      - Switching steps above the supply
      - ff_hot: the IREF pin at 2.10 V, VDDW at 2.10 V, CEN0 at 2.05 V.
@@ -262,9 +272,10 @@ its extraction.
      - The IREF isolation NMOS closes two gate delays after the PMOS. The cores' well and bank-logic
        bleeders are PMOS devices turned on as PD falls, and the well has 2 pF of decoupling. The start kick
        is driven from VDDL. The fast VG string is lifted by an NMOS before its PMOS closes.
-     - device_voltage rows at ff_hot: 2.064 V (CI, extracted array), from 2.13 V. Still open, after two
-       recorded attempts: the bias node of a bank bit that is on dips 0.14 V below VSS as CEN starts the
-       core, and the fast VG string, PRE_B and the cores' hold lines overshoot VDD by 70 to 80 mV (design
+     - device_voltage rows at ff_hot: 2.057 V (CI, extracted array), from 2.13 V. Still open after three
+       recorded attempts; the third kept the kick line off the bank bias nodes in the layout (2.061 to
+       1.992 V on that switch). The NMOS that lifts the fast VG string, PRE_B and the cores' hold lines
+       pass VDD by 70 to 80 mV, and some twenty logic lines by 1 to 20 mV, where VDD equals the limit (design
        failures, "Device voltage at ff_hot (open)").
    * - 20
      - Pull check biased at large detuning
@@ -276,13 +287,13 @@ its extraction.
        fundamental and that equation 5.15 drops. R_eq of equation 5.15 reads 19 % low at ss_cold, where the
        switch conducts only near the troughs, and 15 % low at ff_hot, where it conducts for most of the
        cycle, while reff_ohm reads 7 % and 3 % high.
-     - coupling_resistance at every corner: 2.2 to 6.6 % (6.6 % at ss_hot) (CI).
+     - coupling_resistance at every corner: 2.2 to 6.5 % (6.5 % at ss_hot) (CI).
    * - 21
      - Inductor coupling assumed, not stated
      - ciera_ind couples its halves with k = 0.8, which sets the common-mode inductance and the ring's
        2 f0 behaviour.
      - moderate
      - Wake-up and rcouple once at k = 0.5 and Q = 8 (`make crossings`).
-     - At tt with k = 0.5 and Q = 8, extracted array, the cores still lock (0.65 deg at READY, 46.8 ns),
-       but the switch pulls like 142 ohm (reff_ohm 131 ohm) against 39 ohm with k = 0.8, while R_eq of
+     - At tt with k = 0.5 and Q = 8, extracted array, the cores still lock (0.45 deg at READY, 46.8 ns),
+       but the switch pulls like 141 ohm (reff_ohm 130 ohm) against 39 ohm with k = 0.8, while R_eq of
        equation 5.15 stays at 41 ohm. The datasheet, not written yet, must give k as a requirement.

@@ -6,9 +6,9 @@ four NMOS cores coupled by a ring of time-variant resistive switches, trading cu
 block is transistors on the kit's devices. The array of four cores and the ring is drawn in Magic, DRC and
 LVS clean, and every bench that holds the array runs its extraction. The macro meets its wake-up, phase,
 tuning, swing, power, power-down and coupling figures at every corner and in mismatch with the extracted
-array. The device voltage at the fast, hot corner is still open (2.06 V against 1.98 V), and CI runs over
-its CPU budget (251 CPU-minutes against 180). The model, the
-sequencer's testbenches and flow, and the datasheet come next.
+array. The device voltage at the fast, hot corner is still open (2.057 V against 1.98 V) after three recorded
+attempts. CI takes 112 CPU-minutes. The model, the sequencer's testbenches and flow, and the datasheet come
+next.
 
 ```
              VTANK (0.95 to 1.05 V)
@@ -39,31 +39,31 @@ bench and the corner where the worst value fell. Rows still open are in `signoff
 
 | Row | Limit | Worst | Run | Status |
 |---|---|---|---|---|
-| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.431 GHz | wakeup, tt, extracted | met |
+| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.438 GHz | wakeup, tt, extracted | met |
 | Cores locked after wake-up | 4 | 4 | wakeup, every corner, extracted | met |
 | PD release to READY | 60 ns at most | 47.07 ns | wakeup, ss_cold, extracted | met |
-| Amplitude error at READY | 10 % at most | 0.74 % | wakeup, ss_cold, extracted | met |
+| Amplitude error at READY | 10 % at most | 0.07 % | wakeup, ss_cold, extracted | met |
 | Phase between cores at READY | 5 deg at most | 0.33 deg | wakeup, ss_cold, extracted | met |
-| Phase between cores, steady state | 5 deg at most | 0.33 deg | wakeup, ss_cold, extracted | met |
-| The same four, eight mismatch samples | as above | 47.11 ns, 1.05 %, 0.77 deg, 0.75 deg | wakeup, ss_cold samples 1, 5 and 7, extracted | met |
-| Frequency at READY against final (our own row) | 1000 ppm at most | 499 ppm, 702 ppm in the samples | wakeup, ss_cold and its sample 3, extracted | met |
-| Tail current as PRE falls against final (our own row) | 5 % at most | 1.51 %, 3.02 % in the samples | wakeup, ss_hot and ss_cold sample 3, extracted | met |
+| Phase between cores, steady state | 5 deg at most | 0.32 deg | wakeup, ss_cold, extracted | met |
+| The same four, eight mismatch samples | as above | 47.11 ns, 0.24 %, 0.95 deg, 0.93 deg | wakeup, ss_cold samples 1, 1, 6 and 6, extracted | met |
+| Frequency at READY against final (our own row) | 1000 ppm at most | 45 ppm, 125 ppm in the samples | wakeup, tt and ss_cold sample 1, extracted | met |
+| Tail current as PRE falls against final (our own row) | 5 % at most | 1.77 %, 2.59 % in the samples | wakeup, ss_cold and its sample 5, extracted | met |
 | Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | tuning, ff_hot, extracted | met |
-| Highest frequency reached | 2.48 GHz at least | 2.529 GHz | tuning, ss_hot, extracted | met |
-| Least overlap of adjacent codes | 0 MHz at least | 31.1 MHz | tuning, ss_cold, extracted | met |
-| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 468 mV | swing, ff_hot, one core, extracted | met |
-| Power, four cores | 35 mW at most | 26.9 mW | swing, tt, extracted | met |
+| Highest frequency reached | 2.48 GHz at least | 2.530 GHz | tuning, ss_hot, extracted | met |
+| Least overlap of adjacent codes | 0 MHz at least | 30.1 MHz | tuning, ss_cold, extracted | met |
+| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 461 mV | swing, ff_hot, four cores, extracted | met |
+| Power, four cores | 35 mW at most | 26.2 mW | swing, tt, extracted | met |
 | Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot, extracted | met |
-| Coupling resistance against calibrated phase pull | 15 % at most | 6.6 % | rcouple, ss_hot, schematic cores and ring | met |
-| Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.06 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
-| The same at VTUNE = 0 and VDD | 1.98 V at most | 2.06 V | wakeup_vtune, ff_hot, extracted | open |
+| Coupling resistance against calibrated phase pull | 15 % at most | 6.5 % | rcouple, ss_hot, schematic cores and ring | met |
+| Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
+| The same at VTUNE = 0 and VDD | 1.98 V at most | 2.057 V | wakeup_vtune, ff_hot, extracted | open |
 | Model, core-count gain, logic and flow rows | | not built yet | | open |
 
-At the pins the macro takes 10.7 mW with one core, 16.1 mW with two and 26.9 mW with four (swing, tt,
-extracted). The device-voltage misses at ff_hot are steps of 70 to 140 mV past a rail on wake-up edges: the
-bias node of a bank bit that is on dips below VSS as CEN starts the core, and the fast VG string, PRE_B and the
-cores' hold lines overshoot VDD. The design failures note says what was mended on the way from 2.13 V, the two
-recorded attempts, and what comes next.
+At the pins the macro takes 10.8 mW with one core, 15.9 mW with two and 26.2 mW with four (swing, tt,
+extracted). The device-voltage misses at ff_hot are steps past a rail on wake-up edges, where VDD equals the
+1.98 V limit: the NMOS that lifts the fast VG string (its gate carried 77 mV above VDD as the string comes
+up), PRE_B, the cores' hold lines and some twenty logic lines that pass VDD by 1 to 80 mV. The design failures
+note says what was mended on the way from 2.13 V, the three recorded attempts, and why the row stays open.
 
 The coupling row judges the resistance over the whole cycle (reff_ohm) against the phase pull of a detuned
 pair, calibrated on resistor-coupled pairs at the same codes. R_eq of equation 5.15 of the multicore
@@ -78,11 +78,11 @@ ring links' switches crossed on one side) is caught by LVS.
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cores locked (4 at least) | 4 | 4 | 4 |
-| Worst phase between cores | 0.04 deg | 0.17 deg | 0.02 deg |
-| Frequency, code 4 | 2.435 GHz | 2.381 GHz | 2.497 GHz |
+| Worst phase between cores | 0.02 deg | 0.12 deg | 0.005 deg |
+| Frequency, code 4 | 2.436 GHz | 2.382 GHz | 2.497 GHz |
 
-The array covers 694,434 um2 (CELL.area_um2) with 17,417 fF of wiring (CELL.wiring_fF). Each tank node holds
-552 to 563 fF of extracted capacitance (`python3 -m ciera_measure.nodecap` on our extraction), about 250 fF of
+The array covers 699,935 um2 (CELL.area_um2) with 17,372 fF of wiring (CELL.wiring_fF). Each tank node holds
+553 to 564 fF of extracted capacitance (`python3 -m ciera_measure.nodecap` on our extraction), about 250 fF of
 it Magic's metal 4 to metal 3 term over the MIM plates (84 aF/um2 over their area), which the top plate should
 shield. The fixed MIM was trimmed for it, from 17.05 to 14.5 um a side, so
 that the extraction runs where the schematic with its wire estimates ran (2.439 against 2.440 GHz on the array
@@ -98,26 +98,24 @@ with this commit's circuits and the extracted array.
 | Run | Result |
 |---|---|
 | ss, -40 C, VDD 1.98 V, VTANK 0.95 V | every row met except the device voltage, 2.111 V on the NMOS that lifts the fast VG string of the bias block |
-| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (454 mV) |
+| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (419 mV) |
 | ss devices, low res and cap, ss_hot supplies | every row met, with the highest lowest frequency of the crossings, 2.333 GHz |
-| ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.066 V, as at ff_hot), with the lowest band top of any run, 2.509 GHz |
-| tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.65 deg at READY), but the switch pulls like 142 ohm against 39 ohm at k = 0.8 |
-| modes at tt, ss_cold, ff_hot | every row met; worst event 52.2 ns from the change to READY (ss_cold, every change), 0.71 % at READY (ss_cold, PD pulse) and 0.44 deg (ss_cold, one core to two); tt 51.8 ns, ff_hot 51.7 ns |
+| ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.057 V, as at ff_hot), with the lowest band top of any run, 2.510 GHz |
+| tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.45 deg at READY), but the switch pulls like 141 ohm against 39 ohm at k = 0.8 |
+| modes at tt, ss_cold, ff_hot | every row met; worst event 52.2 ns from the change to READY (ss_cold, four cores to one), 0.15 % at READY (ss_cold, PD pulse) and 0.33 deg (ss_cold, one core to four); tt 51.8 ns, ff_hot 51.7 ns |
 
 The mode-change bench changes CORES from one to four, four to one, one to two and two to four while awake and
 gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone with an empty HOME, benches on the extracted array, took 45 minutes on
-eight cores and 251 CPU-minutes (250.4 user and 0.9 sys under `time`), against 180 CPU-minutes for a machine
-of two cores: not met, and listed in `signoff/pending`. Summed over its run folders, the 22 wake-up runs took
-162 minutes (7.6 minutes each while eight runs share the machine), the 12 swing runs 84, the four tuning runs
-12, rcouple 17 and pdcur 4. One wake-up run (85 ns) took about 5 minutes of one core at tt with one other run
-beside it. A run before it, with the tuning bench at 5 ps, took 234 CPU-minutes in 35 minutes. On the same
-machine the swing run of the previous commit, on the schematic array, took 221 s, against about 140 s on the
-day that its CI took 129 CPU-minutes, so the machine's speed moved these figures as much as the extraction did
-(the design failures note, "CI over its CPU budget on the extraction").
+The whole of `.ci/run` on a clean clone with an empty HOME, benches on the extracted array, took 17.4 minutes on
+eight cores and 111.8 CPU-minutes (111.3 user and 0.5 sys under `time`), against 180 CPU-minutes for a
+machine of two cores. Summed over its run folders, the 20 wake-up runs took 52 minutes (157 s each, 85 ns,
+while eight runs share the machine), the two wakeup_vtune runs 5, the 12 swing runs 26, the four tuning runs
+14, rcouple 9 and pdcur 1.5. The transient benches run ngspice's KLU solver and a 164 ps tank noise step; the
+design failures note ("CI over its CPU budget on the extraction") gives what each change took off and what
+it moved.
 
 ## Layout
 
@@ -125,7 +123,7 @@ The array, `ciera_array`, is drawn by one Magic script, `layout/ciera_array.tcl`
 generators, and `make layout` writes `build/layout/ciera_array.gds` with our own capacitance extraction,
 `build/layout/ciera_array.spice`, in which Magic merges parallel fingers (213 MOSFETs against the fingers, over
 1,500, that LVS extracts) and couplings under 3 fF between two nets are taken to VSS at both ends, so every net
-keeps its capacitance (693 capacitors against 1,874). The inductors, bias, buffer and sequencer stay schematic.
+keeps its capacitance (693 capacitors against 1,874 when the step came in, 707 in the present drawing). The inductors, bias, buffer and sequencer stay schematic.
 
 ![The drawn array](doc/ciera_array.png)
 
@@ -194,8 +192,8 @@ buffer bias and the precharge come on. The bias multiplies IREF's 50 uA by four 
 tails' current density, and PRE copies 3 mA from that diode through cascoded mirrors into a diode replica of
 the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
 P node through a small MIM, so all cores start from the same state, and each core holds its varactor gates at
-VG until that edge. PRE falls at the fifth edge, leaving the IREF mirror to hold the tails within 3 % of their
-final current, and READY rises at the tenth. A change of CORES while awake runs the same count again from the
+VG until that edge. PRE falls at the fifth edge, leaving the mirror to hold the tails within 2 % of their
+final current (2.6 % in the mismatch samples), and READY rises at the tenth. A change of CORES while awake runs the same count again from the
 third edge.
 
 ## Files

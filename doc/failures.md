@@ -159,7 +159,7 @@ shift as load_shift_ppm and does not correct it.
 A 50 ps noise step put trrandom's breakpoints on the clock's edges at 1.25 ns and ngspice stopped with
 "timestep too small". The step became 40 ps, which never meets an edge of the 200 MHz clock, and later 80 ps,
 which does not either and halves the breakpoints: the swing run at tt took 30 % less CPU time with its
-figures within 0.3 %.
+figures within 0.3 %. It is now 164 ps (CI over its CPU budget on the extraction).
 
 ## PRE lifted above VDD
 
@@ -435,7 +435,7 @@ the wake-up figures at 85 ns, taken from the same runs, lie within 25 ppm, 0.07 
 150 ppm at 70, 85 and 120 ns). At tt the frequency after wake-up rose from 2.431 to 2.438 GHz with the
 tail current that the new mirror sets.
 
-## CI over its CPU budget on the extraction (open)
+## CI over its CPU budget on the extraction
 
 The first clean-clone CI with the benches on the extracted array took 234 CPU-minutes (233.6 user, 0.8 sys)
 and 34.7 minutes on eight cores, against 180. Summed over the run folders, the 22 wake-up runs took about 108
@@ -453,4 +453,19 @@ the extraction.
 
 The last CI of this stop, with the 10 ps tuning ceiling, took 251 CPU-minutes (250.4 user, 0.9 sys) and 45
 minutes: the four tuning runs fell to 12 minutes in all, but the 20 wake-up runs of the models configuration
-rose to 7.6 minutes each (from 4.9) while eight shared the machine. The row stays open.
+rose to 7.6 minutes each (from 4.9) while eight shared the machine. The row stayed open then.
+
+Three changes brought it under. Every transient bench now runs ngspice's KLU solver (`.option klu`): on the
+wake-up at tt it gave the same figures to every printed digit as the default Sparse solver, in 211 s against
+276 s with eight runs sharing the machine. About two thirds of a run's time is device evaluation (ngspice's
+load time in a 15 ns run), and half the MOSFETs are the sequencer's kit cells. The tank noise step went from 80 to 164 ps,
+because each trrandom breakpoint restarts ngspice's step at a tenth of its size: the wake-up at tt took 188 s
+against 211 s, with f_ghz within 0.03 % and freq_ready_ppm within 11 ppm. A 20 ps step ceiling failed at the
+first clock edge with a time step too small, and 15 ps read f_ghz 0.16 % low, so the ceiling stays at 10 ps.
+The wake-up stays at 85 ns once the bias block's faster mirror had settled its figures by then (entry above).
+
+The clean-clone CI of the commit with all three took 111.8 CPU-minutes (111.3 user, 0.5 sys) and 17.4 minutes
+on eight cores. Summed over the run folders, the 20 wake-up runs took 52 minutes (157 s each while eight
+share the machine), the two wakeup_vtune runs 5, the 12 swing runs 26, the four tuning runs 14, rcouple 9 and
+pdcur 1.5.
+
