@@ -35,9 +35,13 @@ Xrin_pull RIN BIASEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 * larger diode matches the precharge replica better.
 Xin RIN RIN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ one tail finger at 50 uA
 Xup PU RIN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74  $ four fingers, 200 uA
-Xpud PU PU VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ long L, because the two PMOS drains sit up to 0.3 V apart
-Xpuo REF PU VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-Xpu_pull PU BIASEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the PMOS pair off in power-down
+* 80/0.5: the pair takes 1.27 V at 200 uA at ss_cold and leaves the NMOS copy 0.35 V, in saturation.
+* An svt 40/1 pair took 1.46 V of the 1.62 V supply and left the copy in triode. An lvt pair needs a
+* switch in each leg against its leakage in power-down, and its drain voltages, 0.4 V apart at tt,
+* raised the power there from 26.2 to 31.2 mW.
+Xpud PU PU VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xpuo REF PU VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+Xpu_pull PU BIASEN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the pair's gate at VDD in power-down
 Xref_pull REF BIASEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Mirror diode, 1/25 of a core tail, four of its fingers at 200 uA
