@@ -27,8 +27,8 @@ Plan review
      - serious
      - PRE stays high two edges after CEN. A switched diode replica fed with 3 mA copied from IREF
        charges the enabled tail gates.
-     - wakeup at every corner and in mismatch (CI, extracted array): amp_err_pct 0.24 % at worst (ss_cold
-       sample 1), four cores locked.
+     - wakeup at every corner and in mismatch (CI, extracted array): amp_err_pct 0.26 % at worst (ss_cold
+       sample 6), four cores locked.
    * - 2
      - CORES change without precharge
      - ss_cold, one core to four while awake: three grounded tail gates pulled the line down and
@@ -84,7 +84,7 @@ Plan review
      - Biased full-size dummies cost 16 mW; unbiased ones detune core 0.
      - moderate
      - Dummy pairs of the buffer's size on cores 1 to 3, each with a 0.3 mA tail enabled with its core.
-     - phase_ss_deg 0.93 deg at worst (ss_cold sample 6) and power 26.2 mW at tt (CI, extracted array).
+     - phase_ss_deg 0.87 deg at worst (ss_cold sample 6) and power 26.8 mW at tt (CI, extracted array).
    * - 10
      - Coupling check at the wrong amplitude
      - ss_cold: R_eq taken from in-phase waveforms is 20 to 43 % off.
@@ -99,7 +99,7 @@ Plan review
      - A 164 ps noise step, scaled to keep 4kT/R_p at f0 (80 ps until the CI budget work). A 50 ps step
        coincides with the clock's breakpoints and stopped ngspice on "timestep too small", and so did 160 ps
        at the 120 ns end of a run; no multiple of 164 ps meets a bench's edge or end.
-     - One 85 ns wake-up run takes about 157 s of one core while eight share the machine (CI). The CI time is
+     - One 85 ns wake-up run takes about 163 s of one core while eight share the machine (CI). The CI time is
        finding 13.
    * - 12
      - READY is a timed flag
@@ -209,10 +209,10 @@ its extraction.
        VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 164 ps,
        rcouple runs 30 ns, and every transient bench runs ngspice's KLU solver. Our extraction of the array
        merges parallel fingers (213 MOSFETs) and takes couplings under 3 fF to VSS.
-     - `.ci/run` under `time` on a clean clone: 111.8 CPU-minutes, 17.4 minutes on eight cores (CI,
-       extracted array); the 20 wake-up runs took 157 s each with eight sharing the machine.
+     - `.ci/run` under `time` on a clean clone: 113.7 CPU-minutes, 17.4 minutes on eight cores (CI,
+       extracted array); the 20 wake-up runs took 163 s each with eight sharing the machine.
        The 85 ns wake-up was checked against 120 ns runs at ss_cold, nominal and eight samples, from the
-       same runs: every figure within 25 ppm, 0.07 % or 0.01 deg. Before the bias block's mirror diode went
+       same runs: every figure within 28 ppm, 0.07 % or 0.01 deg (final bias). Before the bias block's mirror diode went
        to 200 uA the same check failed (freq_ready_ppm 702 at 85 ns, 1041 at 120 ns in the samples; design
        failures, wake-up figures still moving at 85 ns).
    * - 14
@@ -241,7 +241,7 @@ its extraction.
      - The drawn tank nodes hold 553 to 564 fF, about 250 fF of it Magic's metal 4 to metal 3 term over
        the MIM plates, against 210 fF planned. The fixed MIM went from 17.05 to 14.5 um a side and the
        link-end estimates left ciera_top and the tuning bench. On the extraction (CI): band top 2.530 GHz
-       (ss_hot), bottom 2.287 GHz (ff_hot), least overlap 30.1 MHz (ss_cold), and 2.438 GHz after wake-up at
+       (ss_hot), bottom 2.287 GHz (ff_hot), least overlap 30.1 MHz (ss_cold), and 2.435 GHz after wake-up at
        code 4, tt. The trim follows Magic's count; without the MIM term the array would run about 1.2 %
        higher.
    * - 17
@@ -252,8 +252,8 @@ its extraction.
        density. The fast one is a copy at 1/76 of the resistance on a tap switch with charge dummies, and it
        holds VG from PD's fall to READY, so the varactor gates finish settling before READY rather than
        before CEN.
-     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 45 ppm at worst over the corners (tt) and
-       125 ppm in the samples (ss_cold sample 1) (CI). These rows needed a faster mirror diode as well (finding
+     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 86 ppm at worst over the corners (ss_cold) and
+       168 ppm in the samples (ss_cold sample 8) (CI). These rows needed a faster mirror diode as well (finding
        18): at 120 ns two of eight ss_cold samples read over 1000 ppm before it.
    * - 18
      - Precharge error sets the amplitude error
@@ -262,9 +262,10 @@ its extraction.
      - Cascodes put the PMOS mirror, the NMOS copy and the replica at matched drain voltages, and the
        line switch is a 200 um NMOS with a half-size dummy that takes back its charge. The pin's 50 uA is
        multiplied by four into a 20 um mirror diode, so that the diode corrects what the precharge leaves
-       four times faster (its 5 um, 50 uA predecessor took 35 to 50 ns at ss_cold).
-     - Rows precharge and precharge_mismatch (5 %): 1.77 % at worst over the corners (ss_cold) and 2.59 % in
-       the samples (ss_cold sample 5) (CI). amp_err_pct 0.07 % at ss_cold and 0.24 % in the samples (CI).
+       four times faster (its 5 um, 50 uA predecessor took 35 to 50 ns at ss_cold). The 80/0.5 PMOS pair that
+       feeds it leaves its NMOS copy in saturation at ss_cold.
+     - Rows precharge and precharge_mismatch (5 %): 0.84 % at worst over the corners (ss_hot) and 1.33 % in
+       the samples (tt sample 6) (CI). amp_err_pct 0.16 % at ss_cold and 0.26 % in the samples (CI).
    * - 19
      - Switching steps above the supply
      - ff_hot: the IREF pin at 2.10 V, VDDW at 2.10 V, CEN0 at 2.05 V.

@@ -7,7 +7,7 @@ block is transistors on the kit's devices. The array of four cores and the ring 
 LVS clean, and every bench that holds the array runs its extraction. The macro meets its wake-up, phase,
 tuning, swing, power, power-down and coupling figures at every corner and in mismatch with the extracted
 array. The device voltage at the fast, hot corner is still open (2.057 V against 1.98 V) after three recorded
-attempts. CI takes 112 CPU-minutes. The model, the sequencer's testbenches and flow, and the datasheet come
+attempts. CI takes 114 CPU-minutes. The model, the sequencer's testbenches and flow, and the datasheet come
 next.
 
 ```
@@ -39,27 +39,27 @@ bench and the corner where the worst value fell. Rows still open are in `signoff
 
 | Row | Limit | Worst | Run | Status |
 |---|---|---|---|---|
-| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.438 GHz | wakeup, tt, extracted | met |
+| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.435 GHz | wakeup, tt, extracted | met |
 | Cores locked after wake-up | 4 | 4 | wakeup, every corner, extracted | met |
 | PD release to READY | 60 ns at most | 47.07 ns | wakeup, ss_cold, extracted | met |
-| Amplitude error at READY | 10 % at most | 0.07 % | wakeup, ss_cold, extracted | met |
-| Phase between cores at READY | 5 deg at most | 0.33 deg | wakeup, ss_cold, extracted | met |
-| Phase between cores, steady state | 5 deg at most | 0.32 deg | wakeup, ss_cold, extracted | met |
-| The same four, eight mismatch samples | as above | 47.11 ns, 0.24 %, 0.95 deg, 0.93 deg | wakeup, ss_cold samples 1, 1, 6 and 6, extracted | met |
-| Frequency at READY against final (our own row) | 1000 ppm at most | 45 ppm, 125 ppm in the samples | wakeup, tt and ss_cold sample 1, extracted | met |
-| Tail current as PRE falls against final (our own row) | 5 % at most | 1.77 %, 2.59 % in the samples | wakeup, ss_cold and its sample 5, extracted | met |
+| Amplitude error at READY | 10 % at most | 0.16 % | wakeup, ss_cold, extracted | met |
+| Phase between cores at READY | 5 deg at most | 0.30 deg | wakeup, ss_cold, extracted | met |
+| Phase between cores, steady state | 5 deg at most | 0.28 deg | wakeup, ss_cold, extracted | met |
+| The same four, eight mismatch samples | as above | 47.11 ns, 0.26 %, 0.89 deg, 0.87 deg | wakeup, ss_cold samples 1, 6, 6 and 6, extracted | met |
+| Frequency at READY against final (our own row) | 1000 ppm at most | 86 ppm, 168 ppm in the samples | wakeup, ss_cold and its sample 8, extracted | met |
+| Tail current as PRE falls against final (our own row) | 5 % at most | 0.84 %, 1.33 % in the samples | wakeup, ss_hot and tt sample 6, extracted | met |
 | Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | tuning, ff_hot, extracted | met |
 | Highest frequency reached | 2.48 GHz at least | 2.530 GHz | tuning, ss_hot, extracted | met |
 | Least overlap of adjacent codes | 0 MHz at least | 30.1 MHz | tuning, ss_cold, extracted | met |
-| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 461 mV | swing, ff_hot, four cores, extracted | met |
-| Power, four cores | 35 mW at most | 26.2 mW | swing, tt, extracted | met |
+| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 480 mV | swing, ff_hot, four cores, extracted | met |
+| Power, four cores | 35 mW at most | 26.8 mW | swing, tt, extracted | met |
 | Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot, extracted | met |
 | Coupling resistance against calibrated phase pull | 15 % at most | 6.5 % | rcouple, ss_hot, schematic cores and ring | met |
 | Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
 | The same at VTUNE = 0 and VDD | 1.98 V at most | 2.057 V | wakeup_vtune, ff_hot, extracted | open |
 | Model, core-count gain, logic and flow rows | | not built yet | | open |
 
-At the pins the macro takes 10.8 mW with one core, 15.9 mW with two and 26.2 mW with four (swing, tt,
+At the pins the macro takes 11.1 mW with one core, 16.3 mW with two and 26.8 mW with four (swing, tt,
 extracted). The device-voltage misses at ff_hot are steps past a rail on wake-up edges, where VDD equals the
 1.98 V limit: the NMOS that lifts the fast VG string (its gate carried 77 mV above VDD as the string comes
 up), PRE_B, the cores' hold lines and some twenty logic lines that pass VDD by 1 to 80 mV. The design failures
@@ -98,11 +98,11 @@ with this commit's circuits and the extracted array.
 | Run | Result |
 |---|---|
 | ss, -40 C, VDD 1.98 V, VTANK 0.95 V | every row met except the device voltage, 2.111 V on the NMOS that lifts the fast VG string of the bias block |
-| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (419 mV) |
+| ff, 85 C, VDD 1.62 V, VTANK 1.05 V | every row met, with the least one-core swing of the crossings (438 mV) |
 | ss devices, low res and cap, ss_hot supplies | every row met, with the highest lowest frequency of the crossings, 2.333 GHz |
 | ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.057 V, as at ff_hot), with the lowest band top of any run, 2.510 GHz |
 | tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.45 deg at READY), but the switch pulls like 141 ohm against 39 ohm at k = 0.8 |
-| modes at tt, ss_cold, ff_hot | every row met; worst event 52.2 ns from the change to READY (ss_cold, four cores to one), 0.15 % at READY (ss_cold, PD pulse) and 0.33 deg (ss_cold, one core to four); tt 51.8 ns, ff_hot 51.7 ns |
+| modes at tt, ss_cold, ff_hot | every row met; worst event 52.2 ns from the change to READY (ss_cold, four cores to one), 0.20 % at READY (ss_cold, two cores to four) and 0.30 deg (ss_cold, one core to two); tt 51.8 ns, ff_hot 51.7 ns |
 
 The mode-change bench changes CORES from one to four, four to one, one to two and two to four while awake and
 gives PD a 3 ns pulse.
@@ -110,10 +110,10 @@ gives PD a 3 ns pulse.
 ### Run time
 
 The whole of `.ci/run` on a clean clone with an empty HOME, benches on the extracted array, took 17.4 minutes on
-eight cores and 111.8 CPU-minutes (111.3 user and 0.5 sys under `time`), against 180 CPU-minutes for a
-machine of two cores. Summed over its run folders, the 20 wake-up runs took 52 minutes (157 s each, 85 ns,
-while eight runs share the machine), the two wakeup_vtune runs 5, the 12 swing runs 26, the four tuning runs
-14, rcouple 9 and pdcur 1.5. The transient benches run ngspice's KLU solver and a 164 ps tank noise step; the
+eight cores and 113.7 CPU-minutes (113.2 user and 0.55 sys under `time`), against 180 CPU-minutes for a
+machine of two cores. Summed over its run folders, the 20 wake-up runs took 54 minutes (163 s each, 85 ns,
+while eight runs share the machine), the two wakeup_vtune runs 5, the 12 swing runs 27, the four tuning runs
+15, rcouple 8.5 and pdcur 1.4. The transient benches run ngspice's KLU solver and a 164 ps tank noise step; the
 design failures note ("CI over its CPU budget on the extraction") gives what each change took off and what
 it moved.
 
@@ -192,8 +192,8 @@ buffer bias and the precharge come on. The bias multiplies IREF's 50 uA by four 
 tails' current density, and PRE copies 3 mA from that diode through cascoded mirrors into a diode replica of
 the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
 P node through a small MIM, so all cores start from the same state, and each core holds its varactor gates at
-VG until that edge. PRE falls at the fifth edge, leaving the mirror to hold the tails within 2 % of their
-final current (2.6 % in the mismatch samples), and READY rises at the tenth. A change of CORES while awake runs the same count again from the
+VG until that edge. PRE falls at the fifth edge, leaving the mirror to hold the tails within 1 % of their
+final current (1.4 % in the mismatch samples), and READY rises at the tenth. A change of CORES while awake runs the same count again from the
 third edge.
 
 ## Files

@@ -431,7 +431,8 @@ four-finger NMOS copy and an 80/0.5 PMOS pair) into a 20 um mirror diode at the 
 gm is four times larger and its area matches the replica better. The same eight ss_cold samples at 120 ns
 then read freq_ready_ppm 150 at worst (47 ppm nominal), amp_err_pct 0.28 % and precharge_err_pct 2.6 %, and
 the wake-up figures at 85 ns, taken from the same runs, lie within 25 ppm, 0.07 % and 0.01 deg of those at
-120 ns, so the run stays at 85 ns. A slow part remains (freq_ready_ppm of the first sample reads 89, 125 and
+120 ns, so the run stays at 85 ns. With the final 80/0.5 PMOS pair (below) the same check reads within 28 ppm,
+0.07 % and 0.01 deg, with 196 ppm at worst at 120 ns (ss_cold sample 8). A slow part remains (freq_ready_ppm of the first sample reads 89, 125 and
 150 ppm at 70, 85 and 120 ns). At tt the frequency after wake-up rose from 2.431 to 2.438 GHz with the
 tail current that the new mirror sets.
 
@@ -472,7 +473,8 @@ first clock edge with a time step too small, and 15 ps read f_ghz 0.16 % low, so
 The wake-up stays at 85 ns once the bias block's faster mirror had settled its figures by then (entry above).
 
 The clean-clone CI of the commit with all three took 111.8 CPU-minutes (111.3 user, 0.5 sys) and 17.4 minutes
-on eight cores. Summed over the run folders, the 20 wake-up runs took 52 minutes (157 s each while eight
-share the machine), the two wakeup_vtune runs 5, the 12 swing runs 26, the four tuning runs 14, rcouple 9 and
-pdcur 1.5.
+on eight cores, and that of the last commit, with the 80/0.5 PMOS pair, 113.7 (113.2 user, 0.55 sys) and 17.4
+minutes. Summed over the last run's folders, the 20 wake-up runs took 54 minutes (163 s each while eight share
+the machine), the two wakeup_vtune runs 5, the 12 swing runs 27, the four tuning runs 15, rcouple 8.5 and
+pdcur 1.4.
 
