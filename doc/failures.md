@@ -427,18 +427,18 @@ precharge error reached 3.3 % and freq_ready_ppm 1030 in the fifth (two of eight
 runs of the last CI had read at most 702.
 
 The mend is a faster diode. The bias block multiplies the pin's 50 uA by four (a 5 um input diode, a
-four-finger NMOS copy and an 80/0.5 PMOS pair) into a 20 um mirror diode at the tails' density, so the diode's
-gm is four times larger and its area matches the replica better. The same eight ss_cold samples at 120 ns
-then read freq_ready_ppm 150 at worst (47 ppm nominal), amp_err_pct 0.28 % and precharge_err_pct 2.6 %, and
-the wake-up figures at 85 ns, taken from the same runs, lie within 25 ppm, 0.07 % and 0.01 deg of those at
-120 ns, so the run stays at 85 ns. With the final 80/0.5 PMOS pair (below) the same check reads within 28 ppm,
-0.07 % and 0.01 deg, with 196 ppm at worst at 120 ns (ss_cold sample 8). A slow part remains (freq_ready_ppm of the first sample reads 89, 125 and
-150 ppm at 70, 85 and 120 ns). At tt the frequency after wake-up rose from 2.431 to 2.438 GHz with the
-tail current that the new mirror sets.
+four-finger NMOS copy and a PMOS pair) into a 20 um mirror diode at the tails' density, so the diode's gm is
+four times larger and its area matches the replica better. With the first PMOS pair (svt 40/1, below) the
+same eight ss_cold samples at 120 ns read freq_ready_ppm 150 at worst (47 ppm nominal), amp_err_pct 0.28 % and
+precharge_err_pct 2.6 %, and the wake-up figures at 85 ns, taken from the same runs, lay within 25 ppm,
+0.07 % and 0.01 deg of those at 120 ns. With the final 80/0.5 pair the same check reads within 28 ppm, 0.07 %
+and 0.01 deg, with 196 ppm at worst at 120 ns (ss_cold sample 8), so the run stays at 85 ns. A slow part
+remains (freq_ready_ppm of the first sample, first pair, read 89, 125 and 150 ppm at 70, 85 and 120 ns). At
+tt the frequency after wake-up went from 2.431 to 2.435 GHz with the tail current that the final mirror sets.
 
 The first PMOS pair was svt 40/1, and its waveforms showed it wrong where the figures did not: at ss_cold it
 took 1.46 V of the 1.62 V supply at 200 uA and left the four-finger NMOS copy 0.18 V, in triode, so the tails
-ran about 10 % below their design there and would follow VDD. An lvt pair left the copy 0.75 V but needs a
+ran about 10 % below their design there and would follow VDD. An lvt pair (0.8 V at 200 uA, ss_cold) needs a
 switch in each leg against 1.2 uA of leakage in power-down, and with its drains 0.4 V apart at tt it took the
 power there from 26.2 to 31.2 mW. The pair is now svt 80/0.5: 1.27 V at ss_cold, the copy 0.36 V and
 saturated, and 26.8 mW at tt.
