@@ -6,14 +6,21 @@ from ciera_measure.devices import device_terminals, vmax_v
 FINAL_NS = 10.0
 
 
-def power_mw(waves, t, start, stop):
+def supply_currents_ma(waves, t, start, stop):
+    """Mean current drawn from VDD, from VTANK and through the IREF pin, in mA."""
     # source currents flow into the positive terminal, so a supply's own current is negative
+    return {
+        "vdd": -bench.time_mean(t, waves["i(vdd)"], start, stop) * 1e3,
+        "vtank": -bench.time_mean(t, waves["i(vtank)"], start, stop) * 1e3,
+        "iref": bench.time_mean(t, waves["i(viref)"], start, stop) * 1e3,
+    }
+
+
+def power_mw(waves, t, start, stop):
     vdd = bench.supply("vdd")
     vtank = bench.supply("vtank")
-    from_vdd = -bench.time_mean(t, waves["i(vdd)"], start, stop) * vdd
-    from_vtank = -bench.time_mean(t, waves["i(vtank)"], start, stop) * vtank
-    from_iref = bench.time_mean(t, waves["i(viref)"], start, stop) * vdd
-    return (from_vdd + from_vtank + from_iref) * 1e3
+    current = supply_currents_ma(waves, t, start, stop)
+    return current["vdd"] * vdd + current["vtank"] * vtank + current["iref"] * vdd
 
 
 def body():
@@ -25,6 +32,8 @@ def body():
     figures.put("swing_mv",
                 lambda: waveform.amplitude(t, waves["lop"] - waves["lon"], start, stop) * 1e3)
     figures.put("power_mw", lambda: power_mw(waves, t, start, stop))
+    figures.put("vdd_ma", lambda: supply_currents_ma(waves, t, start, stop)["vdd"])
+    figures.put("vtank_ma", lambda: supply_currents_ma(waves, t, start, stop)["vtank"])
     figures.put("vmax_v", lambda: vmax_v(waves, device_terminals(bench.netlist_text())))
     figures.finish()
 

@@ -1,6 +1,6 @@
 // Wake-up sequencer of the CIERA oscillator macro.
 //
-// PD clears every register and stops the clock at a single kit gate, so nothing toggles in power-down.
+// PD clears every register and holds the clock high at a single kit gate, so nothing toggles in power-down.
 // After PD falls a two-flop synchroniser releases the reset: BIASEN, BEN and PRE rise at the second clock
 // edge, the core and link enables at the third, PRE falls at the fifth and READY rises at the tenth.
 // A change of the registered core count while awake drops READY, raises PRE and runs the same count
@@ -33,8 +33,10 @@ module ciera_seq (
 
     // Clock gate
     // This gate must be the only cell on CLK. A latch or a port buffer here would toggle in power-down.
+    // It holds the gated clock high in power-down, so that releasing PD while CLK is high makes no
+    // rising edge. An AND gate there started the count one edge early.
     (* keep *)
-    sky130_fd_sc_hd__and2b_1 clock_gate (.A_N(pd), .B(clk), .X(clk_gated));
+    sky130_fd_sc_hd__or2_1 clock_gate (.A(pd), .B(clk), .X(clk_gated));
 
     // Reset synchroniser
     always_ff @(posedge clk_gated or posedge pd) begin
@@ -66,8 +68,13 @@ module ciera_seq (
 
     // Step counter and enables
     // PRE is held by a set flop and gated by the synchroniser below, so that it rises with BIASEN.
-    always_ff @(posedge clk_gated or negedge awake) begin
-        if (!awake) begin
+    // PD clears the counter directly too. Asserting PD while CLK is low raises the gated clock,
+    // and the counter must not take that edge before the synchroniser's reset reaches it.
+    logic count_clear;
+    assign count_clear = pd || !awake;
+
+    always_ff @(posedge clk_gated or posedge count_clear) begin
+        if (count_clear) begin
             step <= '0;
             pre_held <= 1'b1;
             ready_held <= 1'b0;

@@ -3,7 +3,7 @@ import pytest
 
 from ciera_measure import MeasureError, bench
 from ciera_measure.modes import events
-from ciera_measure.swing import power_mw
+from ciera_measure.swing import power_mw, supply_currents_ma
 from ciera_measure.wakeup import (amplitude_error_pct, frequency_error_ppm, locked_count,
                                   precharge_end, precharge_error_pct, release_and_ready)
 
@@ -81,6 +81,16 @@ def test_power_sign_and_sum(monkeypatch):
     waves = {"i(vdd)": np.full_like(t, -5e-3), "i(vtank)": np.full_like(t, -20e-3),
              "i(viref)": np.full_like(t, 50e-6)}
     assert power_mw(waves, t, 0, 10e-9) == pytest.approx(5e-3 * 1.8e3 + 20 + 50e-6 * 1.8e3)
+
+
+def test_supply_currents_sign_and_unit():
+    t = np.linspace(0, 10e-9, 1001)
+    waves = {"i(vdd)": np.full_like(t, -5e-3), "i(vtank)": np.full_like(t, -20e-3),
+             "i(viref)": np.full_like(t, 50e-6)}
+    current = supply_currents_ma(waves, t, 0, 10e-9)
+    assert current["vdd"] == pytest.approx(5.0)
+    assert current["vtank"] == pytest.approx(20.0)
+    assert current["iref"] == pytest.approx(0.05)
 
 
 def test_power_needs_the_corner(monkeypatch):
