@@ -297,4 +297,34 @@ its extraction.
      - Wake-up and rcouple once at k = 0.5 and Q = 8 (`make crossings`).
      - At tt with k = 0.5 and Q = 8, extracted array, the cores still lock (0.45 deg at READY, 46.8 ns),
        but the switch pulls like 141 ohm (reff_ohm 130 ohm) against 39 ohm with k = 0.8, while R_eq of
-       equation 5.15 stays at 41 ohm. The datasheet, not written yet, must give k as a requirement.
+       equation 5.15 stays at 41 ohm. The datasheet gives L, Q and k as the inductor the macro expects.
+
+Sequencer testbench, flow and model
+-----------------------------------
+
+The sequencer's own testbench, written against a cycle model of the plan's sequence, found one more fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - 22
+     - Count one edge early
+     - PD released while CLK is high: the AND clock gate's output rose with the release, so BIASEN came
+       at the first edge and READY at the ninth (16 of 877 checks).
+     - moderate
+     - The clock gate is an OR of CLK with PD, which holds the gated clock high in power-down. PD clears
+       the step counter directly as well as through the synchroniser, because asserting PD with CLK low
+       now makes a rising edge.
+     - logic_bench and logic_reset (CI): no failures in 877 checks, no unknown output. powerdown_current
+       at ff_hot 0.566 uA with the OR gate on the flow's routed netlist.
+
+The macro has no feedback amplifier and no self-biased block, so no loop-gain or start-up bench of its own
+is needed. The bias mirrors copy IREF from outside, the precharge is a switched diode replica, the buffer is
+open loop, and the cores' start-up is judged by the wake-up rows at every corner and in mismatch.

@@ -54,6 +54,11 @@ foreach line $lines {
             continue
         }
     }
+    # A merged transistor keeps one mismatch draw for all its fingers. The kit scales that draw by
+    # 1/sqrt(l*w*mult), so mult must carry the finger count, or the draw is that of one finger.
+    if {[regexp {^X\S*\s.*\ssky130_fd_pr__[np]fet_\S+\s.*\sM=(\d+)} $line - fingers]} {
+        append line " mult=$fingers"
+    }
     if {[string match ".ends*" $line]} {
         set k 0
         dict for {net c} $ground { lappend body [format "CL%d %s VSS %.4ff" [incr k] $net $c] }

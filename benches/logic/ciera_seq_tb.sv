@@ -202,6 +202,27 @@ module ciera_seq_tb;
     logic [1:0] cores_before;
     logic pd_before, clk_before;
 
+    // CLK stopped at a level in power-down, restarted before or after PD is released
+    task automatic stopped_clock(input logic level, input bit after_release);
+        begin_case($sformatf("CLK stopped %s in power-down, restarted %s release",
+                             level ? "high" : "low", after_release ? "after" : "before"));
+        edges_then(1, 1.0);
+        pd = 1'b1;
+        clock_held = level;
+        clock_on = 1'b0;
+        #50;
+        if (after_release) begin
+            pd = 1'b0;
+            #30;
+            clock_on = 1'b1;
+        end else begin
+            clock_on = 1'b1;
+            edges_then(2, 3.5);
+            pd = 1'b0;
+        end
+        edges_then(13, 1.7);
+    endtask
+
     initial begin
         #(Period - Window);
         forever begin
@@ -398,46 +419,10 @@ module ciera_seq_tb;
         edges_then(13, 1.7);
 
         // CLK stopped in power-down
-        begin_case("CLK stopped low in power-down, restarted before release");
-        edges_then(1, 1.0);
-        pd = 1'b1;
-        clock_held = 1'b0;
-        clock_on = 1'b0;
-        #50;
-        clock_on = 1'b1;
-        edges_then(2, 3.5);
-        pd = 1'b0;
-        edges_then(13, 1.7);
-        begin_case("CLK stopped low in power-down, restarted after release");
-        edges_then(1, 1.0);
-        pd = 1'b1;
-        clock_held = 1'b0;
-        clock_on = 1'b0;
-        #50;
-        pd = 1'b0;
-        #30;
-        clock_on = 1'b1;
-        edges_then(13, 1.7);
-        begin_case("CLK stopped high in power-down, restarted before release");
-        edges_then(1, 1.0);
-        pd = 1'b1;
-        clock_held = 1'b1;
-        clock_on = 1'b0;
-        #50;
-        clock_on = 1'b1;
-        edges_then(2, 3.5);
-        pd = 1'b0;
-        edges_then(13, 1.7);
-        begin_case("CLK stopped high in power-down, restarted after release");
-        edges_then(1, 1.0);
-        pd = 1'b1;
-        clock_held = 1'b1;
-        clock_on = 1'b0;
-        #50;
-        pd = 1'b0;
-        #30;
-        clock_on = 1'b1;
-        edges_then(13, 1.7);
+        stopped_clock(1'b0, 1'b0);
+        stopped_clock(1'b0, 1'b1);
+        stopped_clock(1'b1, 1'b0);
+        stopped_clock(1'b1, 1'b1);
 
         edges_then(1, 1.7);
         for (int i = 0; i < case_count; i++)

@@ -145,13 +145,14 @@ links straight down the spines.
 
 ## Getting started
 
-The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, Yosys, Magic and Python 3 with the packages in
+The machine needs the SKY130 kit under `$PDK_ROOT`, ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with
+the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic and Python 3 with the packages in
 `requirements.txt`, and `signoff`, the project's sign-off command. The array's picture (`make layout-picture`)
 needs KLayout's Python module. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
-make        # synthesises the sequencer, draws the array and runs the wake-up at typical
+make        # places and routes the sequencer, draws the array and runs the wake-up at typical
 make test   # unit tests, then signoff run on each configuration in signoff/
 ```
 
@@ -201,10 +202,11 @@ third edge.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block: ciera_core, ciera_ring, ciera_ind, ciera_bias, ciera_buf, and the levels above, ciera_array and ciera_top |
-| `rtl/`, `syn/`, `mk/` | the sequencer, its Yosys script and the netlist writer that gives the kit-cell SPICE netlist |
-| `benches/` | ngspice decks, one a bench, the bench library (reference source, divider load, tank noise, stimulus), and the configurations of the mode-change and crossing runs outside CI |
-| `ciera_measure/` | measurements in Python: raw files, frequency, amplitude and phase from zero crossings, R_eq over the cycle, the resistor-calibrated phase pull, device voltages |
+| `rtl/`, `flow/`, `syn/`, `mk/` | the sequencer, its OpenROAD flow script with its constraints and measurement, and the writer of the routed netlist as kit-cell SPICE with the routed wires' capacitance |
+| `model/` | the Verilog-A model of the four cores and the ring |
+| `benches/` | ngspice decks, one a bench, the model bench's decks, the sequencer's testbench and reset test, the bench library (reference source, divider load, tank noise, stimulus), and the configurations of the mode-change and crossing runs outside CI |
+| `ciera_measure/` | measurements in Python: raw files, frequency, amplitude and phase from zero crossings, R_eq over the cycle, the resistor-calibrated phase pull, device voltages, the model bench with its pair fit and Leeson estimate, and the logic bench's runner |
 | `signoff/` | the sign-off configurations, the locked limits (a copy, never edited), the pending list, and under `cells/` the drawn array's and the sequencer's cell entries that every configuration includes |
 | `tests/` | unit tests of the measurements; `cases/` holds the small inputs that the project writes, `faults/` the planted faults |
 | `layout/` | the array's Magic script, our extraction script and the picture script |
-| `doc/` | the design review table, the design failures and the array picture |
+| `doc/` | the datasheet with its plots and the script that draws them, the design review table, the design failures and the array picture |

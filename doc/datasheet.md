@@ -41,7 +41,7 @@ ss_hot (slow, high, 1.62 V, VTANK 0.95 V, 85 C).
 | VTUNE | input | varactor control, 0 V to VDD; the frequency falls as VTUNE rises |
 | CLK | input | sequencer clock |
 | READY | output | high from the tenth clock edge after PD falls or CORES changes |
-| P0, N0 to P3, N3 | inductor | tank nodes, one inductor between each pair |
+| P0, N0 to P3, N3 | inductor | tank nodes of the drawn array, one inductor between each pair with its centre tap on VTANK (inside `ciera_top` in simulation) |
 | LOP, LON | output | CML buffer outputs |
 
 ## Wake-up
@@ -80,7 +80,110 @@ switches see at twice the carrier. A run outside CI with k = 0.5 and Q = 8 at tt
 (46.8 ns, 0.45 deg between cores at READY), but the ring then pulled like 141 ohm instead of 39 ohm, so a
 spiral with weaker coupling should be simulated with the macro before it is used.
 
+## Performance
+
+Four cores, bank code 4, mid VTUNE, unless a row says otherwise. Each figure is the worst over the four
+corners, with the corner where it fell. "Extracted" means our extraction of the drawn array with the other
+blocks as schematic, "model" the Verilog-A model and its Leeson estimate.
+
+| Figure | Limit | Value | Source and run |
+|---|---|---|---|
+| PD falling to READY | 60 ns at most | 47.05 ns | extracted, wakeup, ss_hot |
+| Amplitude at READY against final | 10 % at most | 0.17 % | extracted, wakeup, ss_cold |
+| Phase between cores at READY | 5 deg at most | 0.30 deg | extracted, wakeup, ss_cold |
+| Phase between cores, steady state | 5 deg at most | 0.28 deg | extracted, wakeup, ss_cold |
+| Frequency at READY against final | 1000 ppm at most | 95 ppm | extracted, wakeup, ss_cold |
+| Frequency at code 4 | 2.40 to 2.48 GHz at tt | 2.435 GHz | extracted, wakeup, tt |
+| Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | extracted, tuning, ff_hot |
+| Highest frequency reached | 2.48 GHz at least | 2.530 GHz | extracted, tuning, ss_hot |
+| Least overlap of adjacent codes | 0 at least | 30.1 MHz | extracted, tuning, ss_cold |
+| Differential swing into the divider, 1, 2 and 4 cores | 300 mV at least | 480 mV | extracted, swing, ff_hot |
+| Power, four cores | 35 mW at most | 26.9 mW | extracted, swing, tt |
+| Power-down current, CLK running | 5 uA at most | 0.57 uA | extracted, pdcur, ff_hot |
+| Largest voltage across a 1.8 V device | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | extracted, wakeup and swing; open at ff_hot |
+| Model amplitude against the transistors | 15 % at most | 11.1 % | model and extracted, model, ss_cold |
+| Phase noise at 1 MHz, one core less four | 4.5 dB at least | 6.02 dB | model estimate, model, ss_cold |
+| Phase noise at 1 MHz, one core | -117 dBc/Hz (stretch) | -119.4 dBc/Hz | model estimate, model, ss_hot |
+| Phase noise at 1 MHz, four cores | -123 dBc/Hz (stretch) | -125.5 dBc/Hz | model estimate, model, ss_hot |
+
+The wake-up, phase and precharge figures also hold in eight fixed-seed mismatch samples at tt and at ss_cold
+(README, results). The largest device voltage is 1.93 V at tt but 2.057 V at ff_hot, on wake-up edges where
+VDD itself equals the 1.98 V limit. That row is open.
+
+## Current at each core count
+
+Mean supply currents in steady state at tt (1.8 V, VTANK 1.0 V), from the swing bench on the extracted array.
+The IREF pin adds 50 uA. VTANK carries the tails' current, VDD the bias, buffer, dummies, bleeders and logic.
+
+| Cores | VDD | VTANK | Power |
+|---|---|---|---|
+| 1 | 3.62 mA | 4.61 mA | 11.2 mW |
+| 2 | 3.95 mA | 9.24 mA | 16.4 mW |
+| 4 | 4.66 mA | 18.46 mA | 26.9 mW |
+
+At ff_hot four cores take 5.16 mA from VDD and 19.79 mA from VTANK (31.1 mW). In power-down the whole macro
+takes 0.57 uA at ff_hot with CLK running.
+
+## Frequency at READY
+
+READY rises 47 ns after PD falls. By then the four cores run within 100 ppm of their final frequency at every
+corner. With code 4 and mid VTUNE, the final frequency is 2.435 GHz at tt, 2.390 GHz at ss_cold, 2.487 GHz at
+ff_hot and 2.358 GHz at ss_hot (extracted, wakeup). The bank and VTUNE bring every corner into the band.
+
+## Phase noise
+
+Phase noise is an estimate. ngspice has no periodic noise analysis, so the model bench takes the noise factor
+from `.noise` of a biased core at 13 points of its swing, weighted over the cycle, and puts it into Leeson's
+equation (the multicore oscillator thesis, equation 4.3) with the model's amplitude and the tank's loss. Two and
+four cores gain from the coupling, less the penalty of equation 5.1 and above the bandwidth of equation 5.2 of
+the same thesis, with R_eq of the ring switch along a core's own waveform and the spread of the cores'
+frequencies from a seeded mismatch run.
+
+| Figure at 1 MHz (estimate) | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| One core | -120.0 | -120.6 | -119.7 | -119.4 dBc/Hz |
+| Two cores | -123.1 | -123.6 | -122.8 | -122.5 dBc/Hz |
+| Four cores | -126.1 | -126.6 | -125.8 | -125.5 dBc/Hz |
+| Noise factor F | 9.3 | 9.2 | 9.4 | 7.7 |
+| Tank R_p, Q | 344 ohm, 8.9 | 336 ohm, 8.8 | 355 ohm, 9.0 | 321 ohm, 8.6 |
+| R_eq of a ring switch | 33 ohm | 123 ohm | 21 ohm | 81 ohm |
+| Coupling bandwidth | 712 MHz | 187 MHz | 1182 MHz | 274 MHz |
+
+The noise factor is about 9, well above the plan's 2.5, because the tail's noise reaches the tank once the
+pair has switched (about 85 % of the device noise). The coupling penalty is under 0.001 dB at every corner,
+so four cores keep the full 6.0 dB.
+
+## Model
+
+The Verilog-A model (`model/ciera_osc.va`) has four parallel tanks with the inductance of `ciera_ind` and the
+capacitance and loss of the whole tank at the code, each with a negative conductance fitted to the pair's DC
+current against its differential voltage, and the ring's like nodes coupled through R_eq. Its amplitude reads
+2 to 11 % below the transistors' (1.9 % at ff_hot, 11.1 % at ss_cold), because the pair gives 7.5 % (tt) to
+13.5 % (ss_cold) more current at 2.44 GHz than its DC curve, as the tail's common node swings at twice the
+carrier.
+
+## Sequencer
+
+The sequencer goes through the stock OpenROAD flow on sky130_fd_sc_hd with a slow (ss, -40 C, 1.60 V) and a
+fast (ff, -40 C, 1.95 V) corner and a 5 % derate. It is routed with no violations on a 39.5 um square die,
+with 1.758 ns of setup and 0.539 ns of hold slack at the slow corner and 4.137 ns and 0.204 ns at the fast.
+The clock gate is the only cell on CLK, and the clock tree is rooted after it. The benches simulate the
+flow's routed netlist as kit transistors with each net's extracted capacitance.
+
 ## Area
 
-The drawn array (four cores and the ring) covers 699,935 um2. The bias block, buffer and inductors are not
-drawn yet. The sequencer, placed and routed by the flow on sky130_fd_sc_hd, is listed below.
+The drawn array (four cores and the ring) covers 699,935 um2. The sequencer's die is 1,560 um2. The bias
+block and buffer are not drawn, and the inductors are outside the macro.
+
+## Plots
+
+![Wake-up](wakeup.png)
+
+![Tuning](tuning.png)
+
+![Phase noise estimate](phase_noise.png)
+
+![The drawn array](ciera_array.png)
+
+`python3 doc/plots.py --run "..."` draws the first three from the run folders of `signoff run
+signoff/ciera.toml`, and each names its run. The array's picture comes from `make layout-picture`.

@@ -478,3 +478,35 @@ minutes. Summed over the last run's folders, the 20 wake-up runs took 54 minutes
 the machine), the two wakeup_vtune runs 5, the 12 swing runs 27, the four tuning runs 15, rcouple 8.5 and
 pdcur 1.4.
 
+
+## Wake-up count one edge early with PD released while CLK is high
+
+The sequencer's testbench failed 16 of its 877 checks in four cases, all with PD released while CLK was high.
+The clock gate was an AND of CLK with PD inverted, so its output rose the moment PD fell, and every register
+took that as the first edge. BIASEN, BEN and PRE then rose at the first real edge, CEN at the second and
+READY at the ninth. The benches release PD with CLK low, so no wake-up run showed it. The gate is now an OR of
+CLK with PD, which holds the gated clock high in power-down, so a release makes no rising edge. Asserting PD
+with CLK low now makes one, so PD clears the step counter directly as well as through the synchroniser. The
+testbench then gives no failures, the reset test no unknowns, and the power-down current at ff_hot is 0.566 uA
+(0.570 uA with the AND gate).
+
+## Flow stopped on a dummy clock load
+
+The stock flow's clock tree builder added a dummy load cell with an open output to balance the tree, and the
+final report then hung while it drew the layout. The flow now runs the builder with `-dont_use_dummy_load`.
+
+## Reset test with no reset edge
+
+In the first reset test PD was given its value in its declaration, and Icarus then gave the sequencer's
+registers no edge on their asynchronous reset, so 36,010 output samples read unknown. The testbench now drives
+PD high by a statement at time 0. A second trap was `$isunknown` on an array of wires, which reported known
+bits as unknown in Icarus 13, so each bit is compared with 0 and 1 instead.
+
+## Extracted transistors drew the mismatch of one finger
+
+Our merged extraction writes a multi-finger transistor as one 5 um finger with `M=48`. The kit's transistor
+subcircuits scale their threshold mismatch by 1/sqrt(l*w*mult), and ngspice's M does not reach `mult`, so each
+merged transistor drew the mismatch of a single finger, about seven times the pair's own. Every mismatch
+figure before this fix was taken with that larger spread, and all of them met their rows. The extraction now
+writes `mult` beside `M` on every transistor, so a merged device draws the mismatch of its whole width, as the
+schematic's does.
