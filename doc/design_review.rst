@@ -27,8 +27,8 @@ Plan review
      - serious
      - PRE stays high two edges after CEN. A switched diode replica fed with 3 mA copied from IREF
        charges the enabled tail gates.
-     - wakeup at every corner and in mismatch (CI, extracted array): amp_err_pct 0.26 % at worst (ss_cold
-       sample 6), four cores locked.
+     - wakeup at every corner and in mismatch (CI, extracted array): amp_err_pct 0.38 % at worst (ss_cold
+       sample 5), four cores locked.
    * - 2
      - CORES change without precharge
      - ss_cold, one core to four while awake: three grounded tail gates pulled the line down and
@@ -58,8 +58,9 @@ Plan review
      - Clock into power-down current
      - ff_hot, PD held, CLK running: a gating latch or port buffer takes 3 to 10 uA.
      - serious
-     - One kit and2b cell is the only cell on CLK.
-     - pdcur at ff_hot with CLK running (CI): ipd_ua 0.57.
+     - One kit or2 cell is the only cell on CLK (an and2b until finding 22), kept through the OpenROAD
+       flow, with the clock tree rooted after it. The flow script fails if any other cell loads CLK.
+     - pdcur at ff_hot with CLK running, on the flow's routed netlist (CI): ipd_ua 0.57.
    * - 6
      - Ideal IREF source in power-down
      - An ideal 50 uA source drives the opened pin to about 16 V.
@@ -84,7 +85,7 @@ Plan review
      - Biased full-size dummies cost 16 mW; unbiased ones detune core 0.
      - moderate
      - Dummy pairs of the buffer's size on cores 1 to 3, each with a 0.3 mA tail enabled with its core.
-     - phase_ss_deg 0.87 deg at worst (ss_cold sample 6) and power 26.8 mW at tt (CI, extracted array).
+     - phase_ss_deg 0.35 deg at worst (ss_cold sample 7) and power 26.9 mW at tt (CI, extracted array).
    * - 10
      - Coupling check at the wrong amplitude
      - ss_cold: R_eq taken from in-phase waveforms is 20 to 43 % off.
@@ -252,8 +253,8 @@ its extraction.
        density. The fast one is a copy at 1/76 of the resistance on a tap switch with charge dummies, and it
        holds VG from PD's fall to READY, so the varactor gates finish settling before READY rather than
        before CEN.
-     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 86 ppm at worst over the corners (ss_cold) and
-       168 ppm in the samples (ss_cold sample 8) (CI). These rows needed a faster mirror diode as well (finding
+     - Rows wake_frequency and wake_frequency_mismatch (1000 ppm): 95 ppm at worst over the corners (ss_cold) and
+       228 ppm in the samples (ss_cold sample 5) (CI). These rows needed a faster mirror diode as well (finding
        18): at 120 ns two of eight ss_cold samples read over 1000 ppm before it.
    * - 18
      - Precharge error sets the amplitude error
@@ -264,8 +265,8 @@ its extraction.
        multiplied by four into a 20 um mirror diode, so that the diode corrects what the precharge leaves
        four times faster (its 5 um, 50 uA predecessor took 35 to 50 ns at ss_cold). The 80/0.5 PMOS pair that
        feeds it leaves its NMOS copy in saturation at ss_cold.
-     - Rows precharge and precharge_mismatch (5 %): 0.84 % at worst over the corners (ss_hot) and 1.33 % in
-       the samples (tt sample 6) (CI). amp_err_pct 0.16 % at ss_cold and 0.26 % in the samples (CI).
+     - Rows precharge and precharge_mismatch (5 %): 1.18 % at worst over the corners (ss_hot) and 3.28 % in
+       the samples (ss_cold sample 1) (CI). amp_err_pct 0.17 % at ss_cold and 0.38 % in the samples (CI).
    * - 19
      - Switching steps above the supply
      - ff_hot: the IREF pin at 2.10 V, VDDW at 2.10 V, CEN0 at 2.05 V.

@@ -4,11 +4,12 @@ CIERA is a quad-core 2.44 GHz LC oscillator hard macro in SKY130, the local osci
 2.4 GHz radio. It wakes from power-down into locked, in-phase oscillation within 60 ns, and runs one, two or
 four NMOS cores coupled by a ring of time-variant resistive switches, trading current for phase noise. Every
 block is transistors on the kit's devices. The array of four cores and the ring is drawn in Magic, DRC and
-LVS clean, and every bench that holds the array runs its extraction. The macro meets its wake-up, phase,
-tuning, swing, power, power-down and coupling figures at every corner and in mismatch with the extracted
-array. The device voltage at the fast, hot corner is still open (2.057 V against 1.98 V) after three recorded
-attempts. CI takes 114 CPU-minutes. The model, the sequencer's testbenches and flow, and the datasheet come
-next.
+LVS clean, and every bench that holds the array runs its extraction. The sequencer goes through the stock
+OpenROAD flow, and the benches run its routed netlist. The macro meets its wake-up, phase, tuning, swing, power,
+power-down and coupling figures at every corner and in mismatch. Its Verilog-A model agrees with the
+transistors' amplitude within 11.1 %, and the Leeson estimate gives four cores 6.0 dB less phase noise than
+one. The device voltage at the fast, hot corner is still open (2.057 V against 1.98 V) after three recorded
+attempts. The datasheet is `doc/datasheet.md`.
 
 ```
              VTANK (0.95 to 1.05 V)
@@ -31,7 +32,10 @@ next.
 
 The figures below are printed by `signoff run signoff/ciera.toml` in a clean-clone run of `.ci/run`, with the
 kit's SKY130 models. Every bench that holds the array (wakeup, wakeup_vtune, tuning, swing, pdcur) runs our
-merged extraction of the drawn array; the bias block, buffer, sequencer and inductors are schematic. The
+merged extraction of the drawn array; the bias block, buffer and inductors are schematic, and the sequencer is
+the flow's routed netlist as kit cells with each net's extracted capacitance. The model bench fits its
+Verilog-A model from block runs at each corner and compares it with four transistor cores on the extracted
+array; its phase-noise figures are Leeson estimates. The
 rcouple bench runs two schematic cores and the schematic ring, loaded with 630 fF a tank node, at which the
 schematic array runs at the extraction's frequency. "Worst" is taken over the corners tt, ss_cold, ff_hot and ss_hot, and
 over eight fixed-seed mismatch samples at tt and ss_cold where the row asks for them. The run column names the
@@ -41,23 +45,30 @@ bench and the corner where the worst value fell. Rows still open are in `signoff
 |---|---|---|---|---|
 | Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.435 GHz | wakeup, tt, extracted | met |
 | Cores locked after wake-up | 4 | 4 | wakeup, every corner, extracted | met |
-| PD release to READY | 60 ns at most | 47.07 ns | wakeup, ss_cold, extracted | met |
-| Amplitude error at READY | 10 % at most | 0.16 % | wakeup, ss_cold, extracted | met |
+| PD release to READY | 60 ns at most | 47.05 ns | wakeup, ss_hot, extracted | met |
+| Amplitude error at READY | 10 % at most | 0.17 % | wakeup, ss_cold, extracted | met |
 | Phase between cores at READY | 5 deg at most | 0.30 deg | wakeup, ss_cold, extracted | met |
 | Phase between cores, steady state | 5 deg at most | 0.28 deg | wakeup, ss_cold, extracted | met |
-| The same four, eight mismatch samples | as above | 47.11 ns, 0.26 %, 0.89 deg, 0.87 deg | wakeup, ss_cold samples 1, 6, 6 and 6, extracted | met |
-| Frequency at READY against final (our own row) | 1000 ppm at most | 86 ppm, 168 ppm in the samples | wakeup, ss_cold and its sample 8, extracted | met |
-| Tail current as PRE falls against final (our own row) | 5 % at most | 0.84 %, 1.33 % in the samples | wakeup, ss_hot and tt sample 6, extracted | met |
+| The same four, eight mismatch samples | as above | 47.07 ns, 0.38 %, 0.36 deg, 0.35 deg | wakeup, ss_cold samples 7, 5, 7 and 7, extracted | met |
+| Frequency at READY against final (our own row) | 1000 ppm at most | 95 ppm, 228 ppm in the samples | wakeup, ss_cold and its sample 5, extracted | met |
+| Tail current as PRE falls against final (our own row) | 5 % at most | 1.18 %, 3.28 % in the samples | wakeup, ss_hot and ss_cold sample 1, extracted | met |
 | Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | tuning, ff_hot, extracted | met |
 | Highest frequency reached | 2.48 GHz at least | 2.530 GHz | tuning, ss_hot, extracted | met |
 | Least overlap of adjacent codes | 0 MHz at least | 30.1 MHz | tuning, ss_cold, extracted | met |
 | Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 480 mV | swing, ff_hot, four cores, extracted | met |
-| Power, four cores | 35 mW at most | 26.8 mW | swing, tt, extracted | met |
+| Power, four cores | 35 mW at most | 26.9 mW | swing, tt, extracted | met |
 | Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot, extracted | met |
 | Coupling resistance against calibrated phase pull | 15 % at most | 6.5 % | rcouple, ss_hot, schematic cores and ring | met |
 | Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
 | The same at VTUNE = 0 and VDD | 1.98 V at most | 2.057 V | wakeup_vtune, ff_hot, extracted | open |
-| Model, core-count gain, logic and flow rows | | not built yet | | open |
+| Model amplitude against the transistors, four cores | 15 % at most | 11.1 % | model, ss_cold, model and extracted | met |
+| Phase noise at 1 MHz, one core less four (estimate) | 4.5 dB at least | 6.02 dB | model, ss_cold, model estimate | met |
+| Phase noise at 1 MHz, one core (stretch, estimate) | -117 dBc/Hz | -119.4 dBc/Hz | model, ss_hot, model estimate | printed |
+| Phase noise at 1 MHz, four cores (stretch, estimate) | -123 dBc/Hz | -125.5 dBc/Hz | model, ss_hot, model estimate | printed |
+| Sequencer testbench failures | 0 | 0 of 877 checks | logic, RTL with the kit's cell models, Icarus | met |
+| Unknown outputs after reset | 0 | 0 | logic, reset test, Icarus | met |
+| Flow violations (route, antenna, DRC) | 0 | 0 | flow, stock OpenROAD flow, sky130hd | met |
+| Setup and hold slack, slow and fast, 5 % derate | 0 ns at least | 1.758, 0.539, 4.137, 0.204 ns | flow, ss -40 C 1.60 V and ff -40 C 1.95 V | met |
 
 At the pins the macro takes 11.1 mW with one core, 16.3 mW with two and 26.8 mW with four (swing, tt,
 extracted). The device-voltage misses at ff_hot are steps past a rail on wake-up edges, where VDD equals the
@@ -68,6 +79,63 @@ note says what was mended on the way from 2.13 V, the three recorded attempts, a
 The coupling row judges the resistance over the whole cycle (reff_ohm) against the phase pull of a detuned
 pair, calibrated on resistor-coupled pairs at the same codes. R_eq of equation 5.15 of the multicore
 oscillator thesis (Section 5.3.1) is printed beside it and reads 4 to 19 % low. The design review says why.
+
+### Model and phase-noise estimate
+
+`model/ciera_osc.va` (OpenVAF) has four parallel tanks, each with the inductance of `ciera_ind`, the
+capacitance and loss of the whole tank at the code, and a negative conductance fitted to the pair's DC current
+against its differential voltage, with like nodes of adjacent enabled cores coupled through R_eq. The model
+bench (`ciera_measure/model.py`) runs the block decks at the corner it is given (the pair's I-V, capacitance
+and noise on the schematic core and bias, the tank's impedance on the extracted array with its loads, the ring
+switch's conductance, a seeded mismatch run of 16 schematic cores for the spread), a 30 ns run of four
+transistor cores on the extracted array, and the model with one, two and four cores. One corner takes about
+1.5 CPU-minutes.
+
+| Figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| Amplitude, model against transistors | 1004 / 1066 mV | 919 / 1034 mV | 1104 / 1125 mV | 911 / 992 mV |
+| Model error | 5.8 % | 11.1 % | 1.9 % | 8.2 % |
+| Phase noise, 1 / 2 / 4 cores (estimate) | -120.0 / -123.1 / -126.1 | -120.6 / -123.6 / -126.6 | -119.7 / -122.8 / -125.8 | -119.4 / -122.5 / -125.5 dBc/Hz |
+| Noise factor (estimate) | 9.3 | 9.2 | 9.4 | 7.7 |
+| R_eq of a ring switch, coupling bandwidth | 33 ohm, 712 MHz | 123 ohm, 187 MHz | 21 ohm, 1182 MHz | 81 ohm, 274 MHz |
+
+The model reads low at every corner. The tank's loss at full swing equals its small-signal R_p (345 against
+346 ohm at tt), but the pair gives 7.5 % (tt) to 13.5 % (ss_cold) more current at 2.44 GHz than its DC curve,
+because the tail's common node swings 0.35 to 0.53 V at twice the carrier. A fit to a driven run of the pair
+would take that in. The noise factor is about 9 rather than the plan's 2.5, because the tail's noise reaches
+the tank once the pair has switched. The kit's poly resistors do make noise in `.noise` (29 to 50 % of the
+core's passive noise at balance), and the bench fails if they show none.
+
+### Sequencer
+
+`make seq` runs `flow/run_flow.sh`, which takes the RTL through the stock OpenROAD flow on sky130hd with a slow
+(ss, -40 C, 1.60 V) and a fast (ff, -40 C, 1.95 V) corner, 5 % derates and a hold margin, then times the
+routed design with its extracted parasitics one corner at a time and counts violations. The clock gate is the
+only cell on CLK and the tree is rooted after it, and the script fails otherwise. The routed netlist (76 cells
+with devices on a 39.5 um square die) becomes kit-cell SPICE with each net's capacitance, which the wakeup,
+swing, pdcur and modes benches simulate. The flow bench runs the same script in its own folder.
+
+The logic bench runs a self-checking SystemVerilog testbench against a cycle model of the sequence (42 cases:
+wake-up at each core count, every change of CORES while awake and on a clock edge, PD at every step, PD
+pulses shorter than a clock period, CLK stopped low and high in power-down), and a reset test in Icarus that
+counts unknown outputs from PD's assertion with CLK running and stopped. The testbench found that PD released
+while CLK was high started the count one edge early, and the clock gate is now an OR that holds the gated
+clock high in power-down (design failures).
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| iref_never_isolated | the reference pin left connected in power-down | powerdown_current |
+| winding_loss_decade | each inductor half's series loss a decade high | function_tt, 2.090 GHz against 2.40 |
+| pre_released_with_cen | PRE released on the edge that applies CEN | logic_bench, 108 failures |
+| ring_link_swapped (array) | the ring links' switches crossed on one side | LVS |
+
+The winding-loss fault is in a block that stays schematic and that the model bench simulates. On the model
+bench at tt it moves the model's tank to Q = 1.5 and R_p = 68 ohm, its amplitude from 1004 to 120 mV and its
+one-core phase-noise estimate from -120.0 to -99.8 dBc/Hz (the transistors run at 120 mV too, so the model
+still agrees within 0.2 %). The model's rows follow the circuit, as they should, so the fault is caught on the
+transistors, where the cores fall to 2.09 GHz.
 
 ### Drawn array
 
@@ -109,13 +177,19 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone with an empty HOME, benches on the extracted array, took 17.4 minutes on
-eight cores and 113.7 CPU-minutes (113.2 user and 0.55 sys under `time`), against 180 CPU-minutes for a
-machine of two cores. Summed over its run folders, the 20 wake-up runs took 54 minutes (163 s each, 85 ns,
-while eight runs share the machine), the two wakeup_vtune runs 5, the 12 swing runs 27, the four tuning runs
-15, rcouple 8.5 and pdcur 1.4. The transient benches run ngspice's KLU solver and a 164 ps tank noise step; the
-design failures note ("CI over its CPU budget on the extraction") gives what each change took off and what
-it moved.
+The whole of `.ci/run` on a clean clone of the last circuit commit, with an empty HOME and benches on the
+extracted array, took 32.4 minutes on eight cores and 194.4 CPU-minutes (193.1 user and 1.3 sys under
+`time`). That is over the 180 CPU-minutes allowed for a machine of two cores, and the item stands in
+`signoff/pending`. Summed over its run folders, the 20 wake-up runs took 88 minutes (264 s each while eight
+share the machine), the 12 swing runs 45.5, the four tuning runs 18.7, rcouple 15.8, the two wakeup_vtune runs
+7.6, the four model runs 4.8, pdcur 2.5, the flow 1.6 and the logic bench a second, with the faults' runs
+(215 s) and the array's configuration on top.
+
+Two things moved it from the 113.7 CPU-minutes of the CI before. The benches now run the flow's routed
+netlist of the sequencer (76 cells, clock tree included, against 55), which took the wake-up at tt from
+208 to 239 s with the two run side by side. The machine also ran slower than at that CI: rcouple, which
+holds no sequencer, took 15.8 minutes against 8.5, and tuning 18.7 against 15. The design failures note
+("CI over its CPU budget on the extraction") gives what the earlier changes took off and what they moved.
 
 ## Layout
 
@@ -194,7 +268,7 @@ tails' current density, and PRE copies 3 mA from that diode through cascoded mir
 the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
 P node through a small MIM, so all cores start from the same state, and each core holds its varactor gates at
 VG until that edge. PRE falls at the fifth edge, leaving the mirror to hold the tails within 1 % of their
-final current (1.4 % in the mismatch samples), and READY rises at the tenth. A change of CORES while awake runs the same count again from the
+final current (3.3 % in the mismatch samples), and READY rises at the tenth. A change of CORES while awake runs the same count again from the
 third edge.
 
 ## Files

@@ -509,4 +509,6 @@ subcircuits scale their threshold mismatch by 1/sqrt(l*w*mult), and ngspice's M 
 merged transistor drew the mismatch of a single finger, about seven times the pair's own. Every mismatch
 figure before this fix was taken with that larger spread, and all of them met their rows. The extraction now
 writes `mult` beside `M` on every transistor, so a merged device draws the mismatch of its whole width, as the
-schematic's does.
+schematic's does. With it the CI's worst mismatch samples read 0.38 % amplitude error, 0.36 deg at READY, 228 ppm and 3.28 %
+precharge error, against 0.26 %, 0.89 deg, 168 ppm and 1.33 % before. The draws themselves changed with
+their scale, so sample by sample the figures are not comparable.
