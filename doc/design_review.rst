@@ -37,8 +37,8 @@ Plan review
      - A CORES change drops READY, raises PRE, applies the new enables at the next edge and repeats
        the count. One registered copy of CORES feeds both the change detector and the enables.
      - ``make modes`` at tt, ss_cold and ff_hot (CORES 1 to 4, 4 to 1, 1 to 2, 2 to 4, and a 3 ns PD
-       pulse), judged against the wake-up limits: worst 52.2 ns to READY, 0.53 % and 0.44 deg at
-       READY (ss_cold).
+       pulse), judged against the wake-up limits, with the flow's routed sequencer: worst 52.16 ns to
+       READY, 0.20 % and 0.30 deg at READY (ss_cold).
    * - 3
      - Varactor step outside the VTUNE range
      - ss_cold: with its gate on the tank, the varactor needed VTUNE above 1.95 V.

@@ -160,8 +160,10 @@ in silicon, the array runs about 1.2 % higher than the benches say.
 ### Corner crossings and mode changes
 
 `make crossings` ran the wakeup, swing (one core), tuning, pdcur and rcouple benches once at four crossings of
-the specification's ranges, and `make modes` ran the mode-change bench at three corners. Both are outside CI,
-with this commit's circuits and the extracted array.
+the specification's ranges, and `make modes` ran the mode-change bench at three corners. Both are outside CI
+and ran on the extracted array. The crossings ran with the circuits before the flow's routed sequencer, the OR
+clock gate and the extraction's mismatch fix, and were not run again since. The modes run below is of the
+present circuits.
 
 | Run | Result |
 |---|---|
@@ -170,7 +172,7 @@ with this commit's circuits and the extracted array.
 | ss devices, low res and cap, ss_hot supplies | every row met, with the highest lowest frequency of the crossings, 2.333 GHz |
 | ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.057 V, as at ff_hot), with the lowest band top of any run, 2.510 GHz |
 | tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.45 deg at READY), but the switch pulls like 141 ohm against 39 ohm at k = 0.8 |
-| modes at tt, ss_cold, ff_hot | every row met; worst event 52.2 ns from the change to READY (ss_cold, four cores to one), 0.20 % at READY (ss_cold, two cores to four) and 0.30 deg (ss_cold, one core to two); tt 51.8 ns, ff_hot 51.7 ns |
+| modes at tt, ss_cold, ff_hot, present circuits | every row met; worst event 52.16 ns from the change to READY (ss_cold, one core to four), 0.20 % at READY (ss_cold, two cores to four) and 0.30 deg (ss_cold, two cores to four); tt 51.82 ns, ff_hot 51.68 ns |
 
 The mode-change bench changes CORES from one to four, four to one, one to two and two to four while awake and
 gives PD a 3 ns pulse.

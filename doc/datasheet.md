@@ -7,9 +7,9 @@ run, which trades current for phase noise. From power-down, the macro is locked 
 60 ns of PD falling. A CML buffer on core 0 drives the radio's divide-by-two input stage.
 
 Every figure below names its source: the schematic with the kit's SKY130 models, our extraction of the drawn
-array (the four cores and the ring; the bias block, buffer, sequencer and inductors are schematic), or the
-Verilog-A model with its Leeson estimate. The runs are those of `signoff run signoff/ciera.toml` in the CI run
-that the README's results table names.
+array (the four cores and the ring) with the bias block, buffer and inductors as schematic and the sequencer as
+the flow's routed netlist, or the Verilog-A model with its Leeson estimate. The runs are those of
+`signoff run signoff/ciera.toml` in the CI run that the README's results table names.
 
 ## Operating conditions
 
