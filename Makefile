@@ -32,10 +32,14 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# Four benches at a time at most. Eight copies of a 30 ns wake-up deck took 109 s of CPU time
+# each against 94 s for four and 80 s alone, because the runs share the cache and memory.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 signoff: build
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		echo "== signoff run -j $(SIGNOFF_JOBS) $$config"; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # mode changes while awake, outside CI

@@ -149,9 +149,9 @@ set filetype=binary
 
 save v(pa) v(na) v(pb) v(nb) v(pfa) v(nfa) v(pfb) v(nfb)
 + v(pa1) v(na1) v(pb1) v(nb1) v(pa2) v(na2) v(pb2) v(nb2) v(pa3) v(na3) v(pb3) v(nb3)
-* Every pair has locked and settled by 20 ns at ss_cold, and a 5 ps step ceiling reads the
-* pull within 0.1 % of a 2 ps one at a third of the CPU time.
-tran 5p 30n 0 5p
+* Every pair has locked and settled by 20 ns at ss_cold. A 10 ps step ceiling reads reff and
+* the calibrated pull within 0.3 % of a 5 ps one at every corner, in 0.7 of the CPU time.
+tran 5p 30n 0 10p
 write rcouple_tran.raw v(pa) v(na) v(pb) v(nb) v(pfa) v(nfa) v(pfb) v(nfb)
 + v(pa1) v(na1) v(pb1) v(nb1) v(pa2) v(na2) v(pb2) v(nb2) v(pa3) v(na3) v(pb3) v(nb3)
 
