@@ -51,7 +51,8 @@ XSENSE sense xdut.xbias.line 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 
 set num_threads=1
 set filetype=binary
 * 85 ns, checked against 120 ns runs at ss_cold, nominal and eight mismatch samples: every figure
-* within 28 ppm, 0.07 % or 0.01 deg of the 120 ns reading. Before the bias block's mirror diode
+* within 43 ppm, 0.06 %, 0.11 points of precharge error or 0.01 deg of the 120 ns reading. A 75 ns
+* end read up to 89 ppm and 0.13 % low. Before the bias block's mirror diode
 * went to 200 uA it settled the tail line with a time constant of 35 to 50 ns: the samples read at
 * most 702 ppm at 85 ns and up to 1041 ppm at 120 ns (design failures, wake-up figures still
 * moving at 85 ns).

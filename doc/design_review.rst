@@ -208,12 +208,14 @@ its extraction.
        swing run at 75 ns with 10 ps (ending at 65 ns read the power 18 to 47 % high), the tuning bench has three
        settled VTUNE points a code over 958 ns at 10 ps (0.1 % low against 5 ps), wakeup_vtune carries the
        VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 164 ps,
-       rcouple runs 30 ns, and every transient bench runs ngspice's KLU solver. Our extraction of the array
-       merges parallel fingers (213 MOSFETs) and takes couplings under 3 fF to VSS.
-     - `.ci/run` under `time` on a clean clone: 113.7 CPU-minutes, 17.4 minutes on eight cores (CI,
-       extracted array); the 20 wake-up runs took 163 s each with eight sharing the machine.
+       rcouple runs 30 ns at a 10 ps step ceiling, and every transient bench runs ngspice's KLU solver.
+       Our extraction of the array merges parallel fingers (213 MOSFETs) and takes couplings under 3 fF to
+       VSS. Sign-off runs four benches at a time, because eight slow each other down by a third.
+     - `.ci/run` under `time` on a clean clone of c504704: 136.3 CPU-minutes, 37.6 minutes on eight cores
+       (CI, extracted array, routed sequencer); the 20 wake-up runs took about 205 s each.
        The 85 ns wake-up was checked against 120 ns runs at ss_cold, nominal and eight samples, from the
-       same runs: every figure within 28 ppm, 0.07 % or 0.01 deg (final bias). Before the bias block's mirror diode went
+       same runs: every figure within 43 ppm, 0.06 %, 0.11 points of precharge error or 0.01 deg
+       (routed sequencer, 271 ppm at worst at 120 ns). Before the bias block's mirror diode went
        to 200 uA the same check failed (freq_ready_ppm 702 at 85 ns, 1041 at 120 ns in the samples; design
        failures, wake-up figures still moving at 85 ns).
    * - 14
@@ -289,7 +291,7 @@ its extraction.
        fundamental and that equation 5.15 drops. R_eq of equation 5.15 reads 19 % low at ss_cold, where the
        switch conducts only near the troughs, and 15 % low at ff_hot, where it conducts for most of the
        cycle, while reff_ohm reads 7 % and 3 % high.
-     - coupling_resistance at every corner: 2.2 to 6.5 % (6.5 % at ss_hot) (CI).
+     - coupling_resistance at every corner: 2.2 to 6.6 % (6.6 % at ss_hot) (CI, 10 ps step ceiling).
    * - 21
      - Inductor coupling assumed, not stated
      - ciera_ind couples its halves with k = 0.8, which sets the common-mode inductance and the ring's

@@ -58,7 +58,7 @@ bench and the corner where the worst value fell. Rows still open are in `signoff
 | Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 480 mV | swing, ff_hot, four cores, extracted | met |
 | Power, four cores | 35 mW at most | 26.9 mW | swing, tt, extracted | met |
 | Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot, extracted | met |
-| Coupling resistance against calibrated phase pull | 15 % at most | 6.5 % | rcouple, ss_hot, schematic cores and ring | met |
+| Coupling resistance against calibrated phase pull | 15 % at most | 6.6 % | rcouple, ss_hot, schematic cores and ring | met |
 | Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
 | The same at VTUNE = 0 and VDD | 1.98 V at most | 2.057 V | wakeup_vtune, ff_hot, extracted | open |
 | Model amplitude against the transistors, four cores | 15 % at most | 11.1 % | model, ss_cold, model and extracted | met |
@@ -179,19 +179,19 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone of the last circuit commit, with an empty HOME and benches on the
-extracted array, took 32.4 minutes on eight cores and 194.4 CPU-minutes (193.1 user and 1.3 sys under
-`time`). That is over the 180 CPU-minutes allowed for a machine of two cores, and the item stands in
-`signoff/pending`. Summed over its run folders, the 20 wake-up runs took 88 minutes (264 s each while eight
-share the machine), the 12 swing runs 45.5, the four tuning runs 18.7, rcouple 15.8, the two wakeup_vtune runs
-7.6, the four model runs 4.8, pdcur 2.5, the flow 1.6 and the logic bench a second, with the faults' runs
-(215 s) and the array's configuration on top.
+The whole of `.ci/run` on a clean clone of commit c504704, with an empty HOME and benches on the extracted
+array, took 37.6 minutes on eight cores and 136.3 CPU-minutes (134.8 user and 1.5 sys under `time`), within the
+180 CPU-minutes allowed for a machine of two cores. `make test` runs four benches at a time, or as many as the
+machine has cores if that is fewer. Summed over the run folders, the 20 wake-up runs took 68.6 minutes (about
+205 s each), the 12 swing runs 27.9, the four tuning runs 15.2, rcouple 5.1, the two wakeup_vtune runs 5.0 and
+pdcur 1.6, with the flow (75 s), the model bench, the faults (127 s) and the array's configuration on top.
 
-Two things moved it from the 113.7 CPU-minutes of the CI before. The benches now run the flow's routed
-netlist of the sequencer (76 cells, clock tree included, against 55), which took the wake-up at tt from
-208 to 239 s with the two run side by side. The machine also ran slower than at that CI: rcouple, which
-holds no sequencer, took 15.8 minutes against 8.5, and tuning 18.7 against 15. The design failures note
-("CI over its CPU budget on the extraction") gives what the earlier changes took off and what they moved.
+The CI before took 194.4 CPU-minutes with eight benches at a time. Most of the difference is the runs slowing
+each other down when they share the machine: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s on
+average with four copies running and 109 s with eight. rcouple now runs at a 10 ps step ceiling, which read
+reff and the calibrated pull within 0.3 % of the 5 ps run, R_eq of equation 5.15 within 1.1 % and agree_pct
+within 0.13 points, at 72 % of its CPU time. The design failures note ("CI over its CPU budget on the
+extraction") gives what else was tried and what it moved.
 
 ## Layout
 

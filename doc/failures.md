@@ -432,7 +432,11 @@ four times larger and its area matches the replica better. With the first PMOS p
 same eight ss_cold samples at 120 ns read freq_ready_ppm 150 at worst (47 ppm nominal), amp_err_pct 0.28 % and
 precharge_err_pct 2.6 %, and the wake-up figures at 85 ns, taken from the same runs, lay within 25 ppm,
 0.07 % and 0.01 deg of those at 120 ns. With the final 80/0.5 pair the same check reads within 28 ppm, 0.07 %
-and 0.01 deg, with 196 ppm at worst at 120 ns (ss_cold sample 8), so the run stays at 85 ns. A slow part
+and 0.01 deg, with 196 ppm at worst at 120 ns (ss_cold sample 8), so the run stays at 85 ns. Run again
+with the routed sequencer, the OR clock gate and the extraction's full-width mismatch, the check reads within
+43 ppm, 0.06 %, 0.11 points of precharge error and 0.01 deg, with 271 ppm at worst at 120 ns (sample 5: 183,
+228 and 271 ppm at 75, 85 and 120 ns). At 85 ns the amplitude error reads lower than at 120 ns in all nine
+runs and freq_ready_ppm in eight. A slow part
 remains (freq_ready_ppm of the first sample, first pair, read 89, 125 and 150 ppm at 70, 85 and 120 ns). At
 tt the frequency after wake-up went from 2.431 to 2.435 GHz with the tail current that the final mirror sets.
 
@@ -477,6 +481,25 @@ on eight cores, and that of the last commit, with the 80/0.5 PMOS pair, 113.7 (1
 minutes. Summed over the last run's folders, the 20 wake-up runs took 54 minutes (163 s each while eight share
 the machine), the two wakeup_vtune runs 5, the 12 swing runs 27, the four tuning runs 15, rcouple 8.5 and
 pdcur 1.4.
+
+With the flow's routed sequencer in the benches the CI went over again, to 194.4 CPU-minutes (193.1 user,
+1.3 sys) and 32.4 minutes. The sequencer's kit cells are 818 of the 1,459 MOSFETs in a wake-up run, and
+ngspice spends about three quarters of the run loading devices. Most of the excess was the runs slowing each
+other down. Copies of a 30 ns wake-up deck at tt, started together, took 80 s of CPU time alone, 90 to 98 s
+each with four running and 98 to 118 s with eight, for the same time points and iterations. `make test` now
+runs four benches at a time, and rcouple runs at a 10 ps step ceiling (reff within 0.3 % of the 5 ps run,
+agree_pct within 0.13 points at every corner, and the same phase track from 10 ns on). The clean-clone CI of
+commit c504704 took 136.3 CPU-minutes (134.8 user, 1.5 sys) and 37.6 minutes on eight cores.
+
+Three other cuts were tried and not taken. ngspice's device bypass (`.option bypass=1`) took the 30 ns deck from
+80 to 63 s, but the whole wake-up read a precharge error of 1.63 % against 0.19 % at ss_cold and freq_ready_ppm
+of 88 against 39 at tt, because it skips devices whose voltages move by less than the tolerance in one step,
+and the bias nodes settle in just such steps. Ending the wake-up at 75 ns read up to 89 ppm and 0.13 % under a
+120 ns run (entry above), so it stays at 85 ns. The tank noise's trrandom breakpoints add about 15 % to the
+time points but only 11 % to the iterations, because the short steps after a breakpoint converge fast.
+Noise from 170 sine sources a node, which set no breakpoints, cost more to evaluate than it saved. A carrier
+at 2.44 GHz modulated by two noise samples held for 984 ps saved 7 % of the iterations. That would change
+every bench's noise, so it is not used while the budget is met without it.
 
 
 ## Wake-up count one edge early with PD released while CLK is high
