@@ -32,8 +32,8 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Four benches at a time at most. Eight copies of a 30 ns wake-up deck took 109 s of CPU time
-# each against 94 s for four and 80 s alone, because the runs share the cache and memory.
+# Four benches at a time at most: eight copies of a 30 ns wake-up deck took 109 s of CPU time
+# each, against 94 s for four and 80 s for one alone.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 signoff: build
