@@ -186,9 +186,11 @@ machine has cores if that is fewer. Summed over the run folders, the 20 wake-up 
 205 s each), the 12 swing runs 27.9, the four tuning runs 15.2, rcouple 5.1, the two wakeup_vtune runs 5.0 and
 pdcur 1.6, with the flow (75 s), the model bench, the faults (127 s) and the array's configuration on top.
 
-The CI before took 194.4 CPU-minutes with eight benches at a time. Most of the difference is the runs slowing
-each other down when they share the machine: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s on
-average with four copies running and 109 s with eight. rcouple now runs at a 10 ps step ceiling, which read
+The CI before took 194.4 CPU-minutes with eight benches at a time, and its wake-up runs 264 s each. Runs that
+share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s on
+average with four copies running and 109 s with eight, which accounts for about 14 % of the wake-up runs'
+22 %. The rest is the machine's own speed, which has differed by more than that between earlier CI runs of
+unchanged decks. rcouple now runs at a 10 ps step ceiling, which read
 reff and the calibrated pull within 0.3 % of the 5 ps run, R_eq of equation 5.15 within 1.1 % and agree_pct
 within 0.13 points, at 72 % of its CPU time. The design failures note ("CI over its CPU budget on the
 extraction") gives what else was tried and what it moved.

@@ -484,12 +484,14 @@ pdcur 1.4.
 
 With the flow's routed sequencer in the benches the CI went over again, to 194.4 CPU-minutes (193.1 user,
 1.3 sys) and 32.4 minutes. The sequencer's kit cells are 818 of the 1,459 MOSFETs in a wake-up run, and
-ngspice spends about three quarters of the run loading devices. Most of the excess was the runs slowing each
+ngspice spends about three quarters of the run loading devices. Part of the excess was the runs slowing each
 other down. Copies of a 30 ns wake-up deck at tt, started together, took 80 s of CPU time alone, 90 to 98 s
 each with four running and 98 to 118 s with eight, for the same time points and iterations. `make test` now
 runs four benches at a time, and rcouple runs at a 10 ps step ceiling (reff within 0.3 % of the 5 ps run,
 agree_pct within 0.13 points at every corner, and the same phase track from 10 ns on). The clean-clone CI of
-commit c504704 took 136.3 CPU-minutes (134.8 user, 1.5 sys) and 37.6 minutes on eight cores.
+commit c504704 took 136.3 CPU-minutes (134.8 user, 1.5 sys) and 37.6 minutes on eight cores. Its wake-up runs
+took about 205 s each against 264 s. The job count accounts for about 14 % of that, and the rest is the
+machine's own speed on the day.
 
 Three other cuts were tried and not taken. ngspice's device bypass (`.option bypass=1`) took the 30 ns deck from
 80 to 63 s, but the whole wake-up read a precharge error of 1.63 % against 0.19 % at ss_cold and freq_ready_ppm
