@@ -210,7 +210,7 @@ its extraction.
        VTUNE-end device voltage through steady state so swing_vtune is gone, the tank noise step is 164 ps,
        rcouple runs 30 ns at a 10 ps step ceiling, and every transient bench runs ngspice's KLU solver.
        Our extraction of the array merges parallel fingers (213 MOSFETs) and takes couplings under 3 fF to
-       VSS. Sign-off runs four benches at a time, because eight slow each other down by a third.
+       VSS. Sign-off runs four benches at a time: with eight, each run took a third more CPU time than alone.
      - `.ci/run` under `time` on a clean clone of c504704: 136.3 CPU-minutes, 37.6 minutes on eight cores
        (CI, extracted array, routed sequencer); the 20 wake-up runs took about 205 s each.
        The 85 ns wake-up was checked against 120 ns runs at ss_cold, nominal and eight samples, from the

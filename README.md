@@ -190,10 +190,10 @@ The CI before took 194.4 CPU-minutes with eight benches at a time, and its wake-
 share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s on
 average with four copies running and 109 s with eight, which accounts for about 14 % of the wake-up runs'
 22 %. The rest is the machine's own speed, which has differed by more than that between earlier CI runs of
-unchanged decks. rcouple now runs at a 10 ps step ceiling, which read
-reff and the calibrated pull within 0.3 % of the 5 ps run, R_eq of equation 5.15 within 1.1 % and agree_pct
-within 0.13 points, at 72 % of its CPU time. The design failures note ("CI over its CPU budget on the
-extraction") gives what else was tried and what it moved.
+unchanged decks. rcouple now runs at a 10 ps step ceiling, which read reff and the calibrated pull within
+0.3 % of the 5 ps run, R_eq of equation 5.15 within 1.1 % and agree_pct within 0.13 points, at 72 % of its
+CPU time. The design failures note ("CI over its CPU budget on the extraction") gives what else was tried and
+what it moved.
 
 ## Layout
 

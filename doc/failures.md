@@ -493,10 +493,10 @@ commit c504704 took 136.3 CPU-minutes (134.8 user, 1.5 sys) and 37.6 minutes on 
 took about 205 s each against 264 s. The job count accounts for about 14 % of that, and the rest is the
 machine's own speed on the day.
 
-Three other cuts were tried and not taken. ngspice's device bypass (`.option bypass=1`) took the 30 ns deck from
+Four other cuts were tried and not taken. ngspice's device bypass (`.option bypass=1`) took the 30 ns deck from
 80 to 63 s, but the whole wake-up read a precharge error of 1.63 % against 0.19 % at ss_cold and freq_ready_ppm
-of 88 against 39 at tt, because it skips devices whose voltages move by less than the tolerance in one step,
-and the bias nodes settle in just such steps. Ending the wake-up at 75 ns read up to 89 ppm and 0.13 % under a
+of 88 against 39 at tt. Bypass skips a device whose voltages move by less than the tolerance in one step, and
+we take that to be the cause, since the bias nodes settle in such small steps (not shown by a run of its own). Ending the wake-up at 75 ns read up to 89 ppm and 0.13 % under a
 120 ns run (entry above), so it stays at 85 ns. The tank noise's trrandom breakpoints add about 15 % to the
 time points but only 11 % to the iterations, because the short steps after a breakpoint converge fast.
 Noise from 170 sine sources a node, which set no breakpoints, cost more to evaluate than it saved. A carrier
