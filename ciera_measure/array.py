@@ -1,4 +1,4 @@
-"""Steady-state lock of the four cores on the array bench."""
+"""Steady-state lock and amplitude of the four cores on the array bench."""
 
 from ciera_measure import bench, waveform
 from ciera_measure.errors import MeasureError
@@ -25,6 +25,7 @@ def body():
     figures.put("locked_cores", lambda: locked_count(t, cores, start, stop))
     figures.put("phase_deg", lambda: waveform.worst_phase_deg(t, cores, start, stop))
     figures.put("f_ghz", lambda: waveform.frequency(t, cores[0], start, stop) / 1e9)
+    figures.put("amp_v", lambda: min(waveform.amplitude(t, v, start, stop) for v in cores))
     figures.finish()
 
 

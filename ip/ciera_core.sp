@@ -4,22 +4,19 @@
 * cross-coupled pair
 * 240/0.15: loop gain above 4 at ss_hot, and a V_GS low enough to keep the
 * tail in saturation at VTANK = 0.95 V
-XM1 P N S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
-XM2 N P S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+* Fingers of 2.5 um: each is contacted at one end only, and a shorter finger keeps its
+* gate resistance under 2 % of its reactance at the carrier.
+XM1 P N S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=96 ad=34.8 as=35.53 pd=267.8 ps=273.4
+XM2 N P S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=96 ad=34.8 as=35.53 pd=267.8 ps=273.4
 
 * tail
 * 500/0.5: 100 times the bias diode, 5 mA
 XMT S TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=72.5 as=73.95 pd=529 ps=539.6
 
 * fixed tank capacitance
-* 3 x 14.5 um a side, trimmed for the drawn array: its wiring and link ends add about 570 fF
-* to each tank node, and the extraction runs at 2.435 GHz on the array bench at code 4, tt (CI)
-XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XCFP1 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XCFP2 P VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XCFN0 N VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XCFN1 N VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
-XCFN2 N VSS sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+* one 24.5 um wide unit a side, its length trimmed for the drawn array's band centre
+XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25.7
+XCFN0 N VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25.7
 
 * Bank plate bias. A bit that is on has its plates at VSS and its switch gate near VDD.
 * A bit that is off has its plates at VG, so the full tank swing on a plate stays above

@@ -39,23 +39,19 @@ XRB12 L12 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
 XRB23 L23 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
 XRB30 L30 VSS VSS sky130_fd_pr__res_high_po_0p69 l=75
 
-* decoupling 5 pF a line in four 25 um units, under 10 mV of ripple at 1 mA and 4.9 GHz
-* The kit's generator draws a MIM up to 30 um a side, so each line gets four units.
-XC01A L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC01B L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC01C L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC01D L01 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC12A L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC12B L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC12C L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC12D L12 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC23A L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC23B L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC23C L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC23D L23 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC30A L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC30B L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC30C L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XC30D L30 VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* decoupling 5 pF a line in three 29 um units, under 10 mV of ripple at 1 mA and 4.9 GHz
+* The kit's generator draws a MIM up to 30 um a side, so each line gets three units.
+XC01A L01 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC01B L01 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC01C L01 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC12A L12 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC12B L12 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC12C L12 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC23A L23 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC23B L23 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC23C L23 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC30A L30 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC30B L30 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+XC30C L30 VSS sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 .ends ciera_ring

@@ -33,6 +33,14 @@ def test_known_phases_in_both_orders(monkeypatch, capsys, phases):
     assert figures["f_ghz"] == pytest.approx(2.44, abs=1e-3)
 
 
+def test_least_differential_amplitude(monkeypatch, capsys):
+    # each side swings by its amplitude, so the difference swings by twice that
+    waves = tanks((0, 0, 0, 0), amplitudes=(0.5, 0.45, 0.55, 0.5))
+    code, figures = run(monkeypatch, capsys, waves)
+    assert code == 0
+    assert figures["amp_v"] == pytest.approx(0.9, abs=0.005)
+
+
 def test_a_detuned_core_is_not_locked(monkeypatch, capsys):
     waves = tanks((0, 0, 0, 0), frequencies=(F0, F0, F0 * 1.02, F0))
     code, figures = run(monkeypatch, capsys, waves)
