@@ -8,9 +8,21 @@ CIERA array: four cores on the ring of the drawn array, mid code and VTUNE
 VDD vdd 0 {vdd}
 VTK vtank 0 {vtank}
 
-* tail bias, 50 uA into one 5/0.5 diode that drives all four tail lines
-XREF tail vdd 0 iref_source
-XD tail tail 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail bias, ten kit references into a 50/0.5 diode that drives all four tail lines, as in the
+* tuning bench. Behind one 5/0.5 diode at 50 uA the tail line settled with about 20 ns, and the
+* cores' amplitude at tt fell 7 % from 5 to 40 ns; this line settles in a few ns, so a shorter
+* run reads the steady state.
+XREF0 tail vdd 0 iref_source
+XREF1 tail vdd 0 iref_source
+XREF2 tail vdd 0 iref_source
+XREF3 tail vdd 0 iref_source
+XREF4 tail vdd 0 iref_source
+XREF5 tail vdd 0 iref_source
+XREF6 tail vdd 0 iref_source
+XREF7 tail vdd 0 iref_source
+XREF8 tail vdd 0 iref_source
+XREF9 tail vdd 0 iref_source
+XD tail tail 0 0 sky130_fd_pr__nfet_01v8 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 
 * varactor gate bias, VDD/3 from equal poly resistors
 XRG1 vdd vgm 0 sky130_fd_pr__res_high_po_0p35 l=10
@@ -64,6 +76,9 @@ XNN3 n3 0 tank_noise
 
 .control
 set num_threads=1
+* 40 ns: the cores reach full amplitude within 5 ns at tt, but from a noise start at ss_cold they
+* ran up to 150 deg apart until 20 ns and pulled into phase only after 22 ns. The last 10 ns are
+* measured.
 tran 5p 40n 0 10p
 set filetype=binary
 write array.raw v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)

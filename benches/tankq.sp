@@ -56,7 +56,9 @@ IAC3 n3 p3 dc 0 ac 1
 .control
 set num_threads=1
 op
-ac lin 1401 1.8g 3.2g
+* 2 MHz steps from 2 to 3 GHz: f0 lies at 2.41 to 2.56 GHz over the corners, and a Q of 8 is
+* about 0.3 GHz wide at -3 dB.
+ac lin 501 2g 3g
 let z0_re = real(v(p0)-v(n0))
 let z0_im = imag(v(p0)-v(n0))
 let z1_re = real(v(p1)-v(n1))

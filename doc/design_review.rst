@@ -328,6 +328,62 @@ The sequencer's own testbench, written against a cycle model of the plan's seque
      - logic_bench and logic_reset (CI): no failures in 877 checks, no unknown output. powerdown_current
        at ff_hot 0.566 uA with the OR gate on the flow's routed netlist.
 
+Review of the drawn array
+-------------------------
+
+A later review read the first drawing of the array with its wiring resistance extracted. Its rows keep the
+numbers of the design review's table "Review of the drawn array, the model and the sequencer flow".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - 36
+     - Tank wiring sets the tank Q
+     - tt, resistance extracted: 13 to 18 ohm from the inductor pin to the tank MIMs and 43 to 52 ohm to the
+       pair's drains; the cores ran at 0.10 V and 1.85 GHz.
+     - serious
+     - Each side's capacitors in one column under a metal 5 plane, the inductor pin at their middle, every
+       tank branch strapped onto it, P and N mirrored about the axis. Bank switches 40/0.15 a unit and ring
+       switches of 2.5 um fingers, after the first redrawing read a tank Q of 7.65 to 7.82 (design failures,
+       "Tank Q 7.7 on the redrawn array").
+     - Rows array_locked and tank_q of the array's own configuration, resistance extracted (CI): FIGURE_ARRAY
+   * - 37
+     - Tail and VSS paths starve the cores
+     - tt, resistance extracted: 52 to 84 ohm from VSS to the tail sources, 5 mA through one via2.
+     - serious
+     - Tail on a metal 4 ground plane with via arrays on every source strip, a 3 um ground strap and a 6 um
+       rail to a 6 um metal 5 strap; ports labelled along their straps.
+     - The same rows; the README's table of high-current paths, counted in the GDS.
+   * - 38
+     - Pair gate resistance and dummies
+     - 5 um gate fingers about 1 kohm from P or N; dummies as separate devices.
+     - moderate
+     - 2.5 um fingers; one device a row with a dummy finger at each end in the same diffusion, tied to the
+       source.
+     - LVS (CI); tank_q. Shorting every P and N resistor, the pair's gates included, raised R_p by 3.9 %
+       on the first redrawing.
+   * - 39
+     - Links differ and carry series resistance
+     - Links fed at different orientations by long single-point trunks.
+     - moderate
+     - One link cell, turned to run from its A core to its B core, with edge bands that match the cores'
+       inner corner, 0.94 um stacked straps with over a hundred via2 and via3 each, and four via4 a landing pad.
+     - array_locked at tt, ss_cold and ff_hot (CI).
+   * - 40
+     - Sparse floor plan
+     - 0.70 mm2 at 9 % fill in the cores.
+     - moderate
+     - Tank columns around the axis; 0.40 mm2. The control cells above and below the tanks still take about
+       half of the array's height.
+     - Area in the README's layout section. The 0.15 mm2 plan is not reached.
+
 The macro has no feedback amplifier and no self-biased block, so no loop-gain or start-up bench of its own
 is needed. The bias mirrors copy IREF from outside, the precharge is a switched diode replica, the buffer is
 open loop, and the cores' start-up is judged by the wake-up rows at every corner and in mismatch.

@@ -15,8 +15,8 @@ XMT S TAIL VSS VSS sky130_fd_pr__nfet_01v8 w=500 l=0.5 nf=100 ad=72.5 as=73.95 p
 
 * fixed tank capacitance
 * one 24.5 um wide unit a side, its length trimmed for the drawn array's band centre
-XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25.7
-XCFN0 N VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=25.7
+XCFP0 P VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.7
+XCFN0 N VSS sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.7
 
 * Bank plate bias. A bit that is on has its plates at VSS and its switch gate near VDD.
 * A bit that is off has its plates at VG, so the full tank swing on a plate stays above
@@ -55,8 +55,11 @@ XCDW1 VDDW VSS sky130_fd_pr__cap_mim_m3_1 w=22.63 l=22.63
 * 8.35 um unit: about 2% step near 2.44 GHz
 XC0P0 P PA0 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC0N0 N NA0 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
-* 20/0.15 per unit: bank Q near 30 when on
-XS0 PA0 G0 NA0 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 40/0.15 per unit, so every bit has the same Q when on. At 20/0.15 per unit the drawn
+* switches' diffusion contacts (185 ohm each) and channel set a tank Q of 7.7 at code 4 with the
+* resistance extracted; the wider switch costs off capacitance at code 0, which the fixed MIM's
+* trim takes back.
+XS0 PA0 G0 NA0 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * 20 kohm: loads the off-state plate by under 1% of R_p
 XRP0 PA0 BIAS0 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN0 NA0 BIAS0 VSS sky130_fd_pr__res_high_po_0p35 l=20
@@ -95,7 +98,7 @@ XC1P0 P PA1 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC1P1 P PA1 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC1N0 N NA1 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC1N1 N NA1 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
-XS1 PA1 G1 NA1 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XS1 PA1 G1 NA1 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 XRP1 PA1 BIAS1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN1 NA1 BIAS1 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XPP1 PA1 G1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -125,7 +128,7 @@ XC2N0 N NA2 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC2N1 N NA2 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC2N2 N NA2 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
 XC2N3 N NA2 sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
-XS2 PA2 G2 NA2 VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+XS2 PA2 G2 NA2 VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 XRP2 PA2 BIAS2 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XRN2 NA2 BIAS2 VSS sky130_fd_pr__res_high_po_0p35 l=20
 XPP2 PA2 G2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -3,23 +3,26 @@
 
 * W/L = 800 keeps the coupling under 200 ohm at ss_cold (150 ohm over the cycle, 141 ohm by calibrated phase pull),
 * where the gate sits at 1.59 V and the lvt switch conducts only around the tank's trough.
-* W/L = 300 gave an R_eq of about 410 ohm there. 24 fingers of 5 um.
+* W/L = 300 gave an R_eq of about 410 ohm there. 48 fingers of 2.5 um: each finger's gate is
+* contacted at one end only, and the P and N switches' gates carry the tank's differential
+* current through their channel capacitance. With 5 um fingers, shorting the links' extracted
+* resistances raised the tank's R_p by 3.6 %.
 
 * link 0-1
-XM01P P0 L01 P1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XM01N N0 L01 N1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XM01P P0 L01 P1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
+XM01N N0 L01 N1 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
 
 * link 1-2
-XM12P P1 L12 P2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XM12N N1 L12 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XM12P P1 L12 P2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
+XM12N N1 L12 N2 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
 
 * link 2-3
-XM23P P2 L23 P3 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XM23N N2 L23 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XM23P P2 L23 P3 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
+XM23N N2 L23 N3 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
 
 * link 3-0
-XM30P P3 L30 P0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XM30N N3 L30 N0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XM30P P3 L30 P0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
+XM30N N3 L30 N0 VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=48 ad=17.4 as=18.125 pd=133.92 ps=139.5
 
 * gate lines
 * The P and N switches' channel charge adds at twice the tank frequency (about 1 mA at 4.9 GHz),

@@ -453,7 +453,7 @@ set strip 18.0
 set outer 44.5
 set right_edge [expr {max(50.0, $cx2 - $ctl_axis)}]
 # fixed capacitor, one unit a side, its length trimmed for the band's centre
-set fixed_l 25.7
+set fixed_l 24.7
 
 # bottom edge: P's port strap for the ring, then the ground strap
 set port_h 5.0
@@ -623,7 +623,7 @@ foreach {bit places} $bits {
 
     # switch: drains on the P plates above its axis, sources on the N plates below
     set cy [expr {($lo + $hi) / 2}]
-    set nf [expr {4 * $units}]
+    set nf [expr {8 * $units}]
     set sx [fingers 0 $nf 0.48]
     set ring [expr {$nf * 0.24 + 0.84}]
     device XS$bit $lvt [list w 5 l 0.15 nf $nf guard 1 viagt 100] 0 $cy
@@ -786,8 +786,9 @@ proc at {placement u v} {
         ccw { return [list [expr {$x + $h - $b}] [expr {$y + $a}]] }
     }
 }
-proc label_at {name layer x y} {
-    box [grid $x] [grid $y] [grid $x] [grid $y]
+# a label on a point, or along a rectangle w by h centred there
+proc label_at {name layer x y {w 0} {h 0}} {
+    box [grid [expr {$x - $w / 2}]] [grid [expr {$y - $h / 2}]] [grid [expr {$x + $w / 2}]] [grid [expr {$y + $h / 2}]]
     label $name c $layer
 }
 
@@ -821,40 +822,51 @@ rect m5 [expr {$right_edge - 28.0}] 0 $right_edge 30.0
 load ciera_link
 set link_w 32.0
 set mid [expr {$link_w / 2}]
-set sx [fingers $mid 24 0.48]
-set ring [expr {24 * 0.24 + 0.84}]
+set sx [fingers $mid 48 0.48]
+set ring [expr {48 * 0.24 + 0.84}]
 set gate_x [expr {$mid - $ring - 0.8}]
+# 48 fingers of 2.5 um, as the pair's: the P and N switches' gates carry the tank's differential
+# current, and a finger is contacted at one end only
 foreach name {XMP XMN} cy {3.0 21.0} band {{0.6 5.0} {14.0 28.0}} sign {1 -1} {
-    device $name $lvt {w 5 l 0.15 nf 24 guard 1 viagt 100} $mid $cy
+    device $name $lvt {w 2.5 l 0.15 nf 48 guard 1 viagt 100} $mid $cy
     # A on the half nearer the middle of the link, B on the other, so that the two mirror
-    set ya [expr {$cy + $sign * 1.35}]
-    set yb [expr {$cy - $sign * 1.35}]
-    diffusion_vias $sx [evens 24] [expr {$ya - 1.0}] [expr {$ya + 1.0}]
-    diffusion_vias $sx [odds 24] [expr {$yb - 1.0}] [expr {$yb + 1.0}]
-    stack 3.2 [expr {$ya - 1.09}] [expr {[lindex $sx end] + 0.13}] [expr {$ya + 1.09}] m2 m4
-    stack [expr {[lindex $sx 1] - 0.13}] [expr {$yb - 1.09}] [expr {$link_w - 3.2}] [expr {$yb + 1.09}] m2 m4
+    set ya [expr {$cy + $sign * 0.725}]
+    set yb [expr {$cy - $sign * 0.725}]
+    diffusion_vias $sx [evens 48] [expr {$ya - 0.425}] [expr {$ya + 0.425}]
+    diffusion_vias $sx [odds 48] [expr {$yb - 0.425}] [expr {$yb + 0.425}]
+    stack 3.2 [expr {$ya - 0.47}] [expr {[lindex $sx end] + 0.13}] [expr {$ya + 0.47}] m2 m4
+    stack [expr {[lindex $sx 1] - 0.13}] [expr {$yb - 0.47}] [expr {$link_w - 3.2}] [expr {$yb + 0.47}] m2 m4
     lassign $band lo hi
     if {$name eq "XMP"} {
         rect m4 0 $lo 3.5 $hi
         rect m4 [expr {$link_w - 3.5}] $lo $link_w $hi
     } else {
-        stack 0.6 [expr {$ya - 1.09}] 3.5 [expr {$ya + 1.09}] m4 m5
-        stack [expr {$link_w - 3.5}] [expr {$yb - 1.09}] [expr {$link_w - 0.6}] [expr {$yb + 1.09}] m4 m5
+        # landing pads onto the metal 5 band along the straps, each widened away from the other
+        # strap, with four via4 cuts each
+        stack 0.6 [expr {$ya + 0.47 - 2.0}] 8.0 [expr {$ya + 0.47}] m4 m5
+        stack [expr {$link_w - 8.0}] [expr {$yb - 0.47}] [expr {$link_w - 0.6}] [expr {$yb - 0.47 + 2.0}] m4 m5
         rect m5 0 $lo 3.0 $hi
         rect m5 [expr {$link_w - 3.0}] $lo $link_w $hi
     }
-    # gate bars out to the left, to the gate line
-    rect m1 [expr {$gate_x - 0.2}] [expr {$cy + 2.66}] [expr {$mid + 5.52 + 0.145}] [expr {$cy + 2.89}]
-    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - 2.89}] [expr {$mid + 5.04 + 0.145}] [expr {$cy - 2.66}]
-    # ring to ground
-    cstack $mid [expr {$cy + 3.285}] 0.6 0.3 m1 m1
-    via1 $mid [expr {$cy + 3.285}]
-    cstack $mid [expr {$cy + 3.285}] 0.6 0.6 m2 m3
-    rect m3 0 [expr {$cy + 3.0}] $mid [expr {$cy + 3.57}]
+    # gate bars out to the left, to the gate line: odd fingers are contacted on top, even below
+    rect m1 [expr {$gate_x - 0.2}] [expr {$cy + 1.41}] [expr {$mid + 11.28 + 0.145}] [expr {$cy + 1.64}]
+    rect m1 [expr {$gate_x - 0.2}] [expr {$cy - 1.64}] [expr {$mid + 10.8 + 0.145}] [expr {$cy - 1.41}]
+    # ring to ground, on the ground column at the left edge
+    cstack $mid [expr {$cy + 2.035}] 0.6 0.23 m1 m1
+    via1 $mid [expr {$cy + 2.035}]
+    cstack $mid [expr {$cy + 2.035}] 0.6 0.6 m2 m3
+    rect m3 0 [expr {$cy + 1.75}] $mid [expr {$cy + 2.32}]
 }
+rect m3 0 4.75 2.5 6.5
 set caps_y 31.0
+# the gate line carries the two switches' gate current between them: metal 1 and 2
 rect m1 [expr {$gate_x - 0.2}] 0.11 [expr {$gate_x + 0.2}] [expr {$caps_y - 2.2}]
-cstack $gate_x [expr {$caps_y - 2.6}] 0.5 0.8 m1 m4
+rect m2 [expr {$gate_x - 0.2}] 0.11 [expr {$gate_x + 0.2}] [expr {$caps_y - 2.2}]
+for {set y 0.6} {$y < $caps_y - 3.0} {set y [expr {$y + 1.0}]} { via1 $gate_x $y }
+# up to the capacitors' plates clear of the ground column
+rect m1 [expr {$gate_x - 0.2}] [expr {$caps_y - 3.0}] 4.25 [expr {$caps_y - 2.2}]
+rect m2 [expr {$gate_x - 0.2}] [expr {$caps_y - 3.0}] 4.25 [expr {$caps_y - 2.2}]
+cstack 4.0 [expr {$caps_y - 2.6}] 0.5 0.8 m1 m4
 
 
 # gate line decoupling, 5 pF in three units, top plates joined by metal 4 bars
@@ -952,7 +964,7 @@ foreach core $cores index {0 1 2 3} {
     foreach net {P N} sign {-1 1} {
         lassign [at $core [expr {$sign * -$column_x}] $middle] x y
         centred m5 $x $y 2.0 2.0
-        label_at $net$index m5 $x $y
+        label_at $net$index m5 $x $y 20.0 2.0
     }
     lassign [at $core $tail_line [expr {$core_top - 0.5}]] x y
     pin TAIL$index m3 $x $y
@@ -972,7 +984,9 @@ lassign [at [lindex $cores 0] 0 $core_top] - top
 set outer_x [lindex [at [lindex $cores 0] [expr {[lindex $rail 0] - 3.0}] 0] 0]
 set k 0
 foreach net {VDD VG VTUNE SLEEP VSS} {
-    set y [expr {$top + 3.0 + 3.5 * $k}]
+    # VSS carries two cores' tails on a 6 um strap, the others a 1.7 um one
+    set strap [expr {$net eq "VSS" ? 6.0 : 1.7}]
+    set y [expr {$top + 3.0 + 3.5 * $k + ($strap - 1.7) / 2}]
     set x_line [expr {$outer_x - 2.0 - 2.0 * $k}]
     foreach pair {{0 1} {3 2}} sign {1 -1} {
         set xs {}
@@ -986,12 +1000,15 @@ foreach net {VDD VG VTUNE SLEEP VSS} {
                 set w 1.3
             }
             rect m4 [expr {$x - $w / 2}] $yedge [expr {$x + $w / 2}] [expr {$sign * $y}]
-            cstack $x [expr {$sign * $y}] [expr {max($w, 1.7)}] 1.7 m4 m5
+            cstack $x [expr {$sign * $y}] [expr {max($w, 1.7)}] $strap m4 m5
             lappend xs $x
         }
         lappend xs $x_line
-        rect m5 [expr {[tcl::mathfunc::min {*}$xs] - 0.85}] [expr {$sign * $y - 0.85}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.85}] [expr {$sign * $y + 0.85}]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.85}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.85}]
+        rect m5 $x1 [expr {$sign * $y - $strap / 2}] $x2 [expr {$sign * $y + $strap / 2}]
+        # each strap is labelled along its length
+        label_at $net m5 [expr {($x1 + $x2) / 2}] [expr {$sign * $y}] [expr {$x2 - $x1 - 1.0}] [expr {$strap - 0.4}]
     }
     if {$net eq "VSS"} {
         # the cores' ground rails also meet across the horizontal gap at the outer edges
@@ -1000,9 +1017,7 @@ foreach net {VDD VG VTUNE SLEEP VSS} {
             lassign [at [lindex $cores [lindex $pair 1]] [lindex $rail 1] $gnd_lo] xb yb
             stack $xa $ya $xb $yb m4 m5
         }
-        label_at VSS m5 [lindex [at [lindex $cores 0] [expr {([lindex $rail 0] + [lindex $rail 1]) / 2}] 0] 0] $y
     } else {
-        label_at $net m5 [expr {$x_line + 3.0}] $y
         rect m4 [expr {$x_line - 0.65}] [expr {-$y}] [expr {$x_line + 0.65}] $y
         cstack $x_line $y 1.7 1.7 m4 m5
         cstack $x_line [expr {-$y}] 1.7 1.7 m4 m5

@@ -199,27 +199,59 @@ what it moved.
 
 The array, `ciera_array`, is drawn by one Magic script, `layout/ciera_array.tcl`, from the kit's device
 generators, and `make layout` writes `build/layout/ciera_array.gds` with our own capacitance extraction,
-`build/layout/ciera_array.spice`, in which Magic merges parallel fingers (213 MOSFETs against the fingers, over
-1,500, that LVS extracts) and couplings under 3 fF between two nets are taken to VSS at both ends, so every net
-keeps its capacitance (693 capacitors against 1,874 when the step came in, 707 in the present drawing). The inductors, bias, buffer and sequencer stay schematic.
+`build/layout/ciera_array.spice`, in which Magic merges parallel fingers (216 MOSFETs against the 2,276 fingers
+that LVS extracts) and couplings under 3 fF between two nets are taken to VSS at both ends, so every net keeps
+its capacitance (693 capacitors). The inductors, bias, buffer and sequencer stay schematic. The array's own
+configuration, `signoff/ciera_array.toml`, judges the drawing with its wiring resistance as well, which
+signoff extracts itself (about 63,000 resistors).
 
 ![The drawn array](doc/ciera_array.png)
 
 One core cell is placed four times around the centre, mirrored about both axes, so every core is the same
-device and its tank nodes reach the ring at the inner side and the inductor at the outer edge. Inside the core,
-devices sit in rows, and each terminal leaves its device on metal 2 (metal 4 for a MIM plate) straight into the
-channel beside its row, where every net has one metal 3 trunk. Trunks of a net meet on a metal 4 spine at the
-cell's side, except the tank nodes P and N, whose 2 um spines run up the core's axis. The spines are ordered
-so that no weakly held node runs beside a line that steps: the start kick's spine lies between the VSS and VDD
-spines, each bank bit's plate bias spine between its own two plates, and the tail line alone at the inner
-edge. The bank bits, fixed
-capacitors, coupling capacitors and varactors have their P and N halves mirrored about that axis with the bank
-switch on it. The varactor well's two decoupling MIMs sit in a row of their own, one each side of the
-axis, and the start kick's driver shares the supply row with the gate hold, so neither touches the tank's
-path. The cross-coupled pair is two rows of four 12-finger units, ABBA over BAAB, with a dummy finger at each end, a shared source and the tail below. The four ring links are one cell, turned to run from the core
-before them in the ring to the one after, and in each link the N switch is the P switch mirrored, with the
-ground spine or the gate line between their tank spines. The tank lines reach the upper and lower links on metal 5 and the side
-links straight down the spines.
+device and its tank nodes reach the ring at the inner corner. The tank is drawn as the radio-frequency net
+that it is. Each side's capacitors (bank halves, fixed MIM and varactor coupling MIMs) sit in one column, and a metal 5 plane over the column takes every top plate through metal 4 bars and via4 arrays in
+the gaps between the units; the inductor pin lands on the plane at the middle of its capacitors. The axis strip
+between the P and N columns holds what joins P to N: the bank switches, each with its plates bridged to it on
+metal 3, the fixed MIMs' ground bridge and the varactors, every P branch the mirror of its N branch. The
+cross-coupled pair is four rows up the axis in ABBA order, each one device of 48 fingers of 2.5 um with a dummy
+finger at each end in the same diffusion, whose drains go straight up to a metal 4 and 5 stripe on their own
+side's plane. The tail is two rows of 50 fingers below on a metal 4 ground plane, with two 1.5 um metal 3
+risers to the pair's sources. The bias, hold, kick and bank drivers carry no tank current; they are rows of
+generated devices in a control cell above the tank, wired by the script's `build` procedure (each terminal on
+metal 2 into the channel beside its row, one metal 3 trunk a net, metal 4 spines), which is written for that
+cell's rows and used nowhere else. Their lines reach the tank's axis strip on metal 4.
+
+The four ring links are one cell, turned to run from the core before them in the ring to the one after, so
+every link is drawn and fed alike. Each link's edges carry the same bands as a core's inner corner (P on metal
+4, ground on metal 3, N on metal 5), and its P and N switches, 48 fingers of 2.5 um each, sit across the link
+between them with their gate line on metal 1 and 2, its decoupling MIMs and its bleeder above. The shared
+nets cross the array on metal 5 straps beyond the cores' outer edges, each labelled along its length; VSS's
+strap is 6 um wide.
+
+The array covers 398,888 um2 (378.9 by 1052.8 um, 0.40 mm2, against 0.70 mm2 for the first drawing). Each tank node carries
+616 fF (P) and 586 fF (N) of extracted wiring capacitance in our merged extraction, Magic's metal 4 over the
+MIM area included; P's is larger because P reaches the ring on a metal 4 strap along the core's lower edge and
+N on metal 5.
+
+High-current paths, per core unless stated, with the least width and via count along each and the kit's
+average-current limits at 90 C (metal 1 and 2: 2.8 mA/um; metal 3 and 4: 6.8 mA/um; metal 5: 10.17 mA/um;
+via: 0.29 mA; via2 and via3: 0.48 mA; via4: 2.49 mA a cut; metal 5 carries 22.34 mA/um rms):
+
+| Path | Current | Least drawn width and vias | Kit's limit there |
+|---|---|---|---|
+| Tail sources to the ground plane, each of two rows | 2.5 mA | 156 via, 405 via2 and via3 a row | 45 mA (via) |
+| Ground plane to the ground strap, strap to the outer rail | 5 mA | 612 via3; metal 3 strap 3 um; 84 via3 and 6 via4 to the rail | 20.4 mA (strap), 14.9 mA (via4) |
+| Outer ground rail, metal 4 and 5 | 5 mA | 6 um each | 40.8 and 61 mA |
+| Pair sources to the tail's drains, each of four rows | 1.25 mA average, 2.5 mA peak | 56 via and 12 via2 a row; two metal 3 risers of 1.5 um | 5.8 mA (via2), 20.4 mA (risers) |
+| Pair drains to the tank, each of four rows | 1.25 mA average, 2.5 mA peak | 48 via, 110 via2 and via3, 28 via4 a row; metal 4 stripe 3.5 um | 13.9 mA (via) |
+| Tank's circulating current, each side | 20 mA peak, 14 mA rms (0.78 V at 2.49 GHz, tt) | metal 5 plane 26.5 um; 102 via4 to the capacitors | 592 mA rms (plane) |
+| Ring link straps, each terminal | estimated under 7 mA peak while cores start apart (1 V over the switch's 150 ohm), near 0 locked | metal 2 to 4 strap 0.94 um with 118 to 122 via2 and via3; N's landing pads 4 via4 | 15.4 mA (strap), 10 mA (pads) |
+| Ring link gate line between its two switches | about 1.3 mA peak at f0 (0.39 V a side on 0.22 pF of gate) | metal 1 and 2, 0.4 um each | 4.9 mA rms |
+| VSS across the array, two cores on each strap | 10 mA | metal 5 strap 6 um | 61 mA |
+
+The currents are the design's (tail 5 mA a core) and the tank amplitude of the array bench at tt with the
+resistance extracted; the widths and via counts were counted in the GDS of this drawing. The diffusion
+contacts that the generators draw are not in the table.
 
 ## Getting started
 

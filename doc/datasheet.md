@@ -172,7 +172,7 @@ flow's routed netlist as kit transistors with each net's extracted capacitance.
 
 ## Area
 
-The drawn array (four cores and the ring) covers 699,935 um2. The sequencer's die is 1,560 um2. The bias
+The drawn array (four cores and the ring) covers 398,888 um2 (378.9 by 1052.8 um). The sequencer's die is 1,560 um2. The bias
 block and buffer are not drawn, and the inductors are outside the macro.
 
 ## Plots

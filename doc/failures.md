@@ -537,3 +537,53 @@ writes `mult` beside `M` on every transistor, so a merged device draws the misma
 schematic's does. With it the CI's worst mismatch samples read 0.38 % amplitude error, 0.36 deg at READY, 228 ppm and 3.28 %
 precharge error, against 0.26 %, 0.89 deg, 168 ppm and 1.33 % before. The draws themselves changed with
 their scale, so sample by sample the figures are not comparable.
+
+## Drawn array with resistance extracted: no core ran
+
+With the wiring resistance extracted (Magic's `extresist` on the flattened first drawing), the array bench at tt
+drew 5.5 mA from VTANK against 18.3 mA and no core oscillated, and with only the tank nets resistive the cores
+ran at 0.10 V and 1.85 GHz. The tank reached its capacitors over 2 um metal 4 spines 250 to 410 um long, every
+branch hung on single via cuts, and the tails' 5 mA came up one via2 and a 0.4 um metal 3 trunk. The array is
+now drawn around the tank: each side's capacitors in one column under a metal 5 plane, the pair and the ring's
+ports strapped onto it, the bank switches and varactors on the axis between the columns, and the tail and VSS
+on planes and via arrays (the README's layout section has the paths and their limits).
+
+## Tank Q 7.7 on the redrawn array
+
+The tank-Q bench on the first redrawn array, resistance extracted, read 7.70 at tt, 7.82 at ss_cold and 7.65
+at ff_hot, against 8; the schematic read 8.44. Each group of extracted resistors was then shorted in turn in the
+tt netlist, and the tank's R_p (301.3 ohm as drawn, 2.49 GHz) read:
+
+| Resistors shorted | R_p |
+|---|---|
+| none | 301.3 ohm |
+| the bank plates and switches (PA, NA) | 313.8 ohm |
+| P and N, the pair's gates included | 313.1 ohm |
+| the ring links | 312.1 ohm |
+| VSS | 303.7 ohm |
+| varactor, its well and VTUNE | 303.5 ohm |
+| the pairs' sources | 300.9 ohm |
+
+Three causes were found. The bank switches' diffusion contacts, 185 ohm each in Magic's rules, added about
+60 % to the 20/0.15 per unit switch's channel. The ring switches' gate fingers, 5 um long and contacted at one
+end, carry the tank's differential current from the P switch's channel to the N switch's through about 690 ohm
+a finger. The pair's 2.5 um fingers do the same at about 420 ohm a finger. Attempts, each on the whole tank-Q
+bench at the three corners:
+
+1. Schematic and first drawing as above: 7.70, 7.82, 7.65.
+2. Bank switches doubled to 40/0.15 per unit (every bit's on-state Q equal), ring switches redrawn as 48
+   fingers of 2.5 um with their gate line on metal 1 and 2: 8.36 (tt), 8.42 (ss_cold), 8.30 (ff_hot). The
+   wider switches add off capacitance at code 0, which the fixed MIM's trim takes back.
+
+The pair's fingers stay at 2.5 um: 1.25 um fingers would take about a third of their gate loss (about 1.4 % of
+R_p) but halve the straps that carry the drain current.
+
+## Layout traps on the redrawn array
+
+- Magic takes no via4 over a MIM's top plate (its contact layer), so each tank column's top plates are joined
+  by metal 4 bars in the gaps between the units, and the via4 arrays to the metal 5 plane sit on the bars.
+- Metal 4 that only touches a top plate's edge did not connect in the extraction; the bars overlap the plates.
+- A ground strip drawn to the link cell's edge abutted the core's N strap there and shorted N to VSS in LVS.
+  The link's edge bands now follow the core's inner corner exactly (P, ground, N at fixed heights).
+- Magic reloads a cell's stale `.mag` file from its working folder in place of the script's drawing, so the
+  build empties the layout folder before it draws.
