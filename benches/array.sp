@@ -39,8 +39,13 @@ XRL30 vdd g30 0 sky130_fd_pr__res_high_po_5p73 l=4
 XRT1 vdd vtune 0 sky130_fd_pr__res_high_po_0p35 l=10
 XRT2 vtune 0 0 sky130_fd_pr__res_high_po_0p35 l=10
 
-* cores enabled and awake throughout, so no start kick
-XARRAY p0 p1 p2 p3 n0 n1 n2 n3 tail tail tail tail vdd vdd vdd vdd
+* Cores awake throughout and enabled together at 1 ns, so that each gets its own kick as in the
+* macro. From the bench's noise alone at ss_cold, the cores ran up to 150 deg apart for 20 ns and
+* were still 4 deg apart over the last 10 ns of a 40 ns run. With the kick (the tails are on from
+* the start, so the noise has begun each core by 1 ns) they were 173 deg apart at 2.5 ns, within
+* 1.4 deg at 20 ns and 0.5 deg at 22.5 ns.
+VCEN cen 0 pwl(0 0 1n 0 1.1n {vdd})
+XARRAY p0 p1 p2 p3 n0 n1 n2 n3 tail tail tail tail cen cen cen cen
 + vdd 0 0 vdd 0 0 vdd 0 0 vdd 0 0
 + g01 g12 g23 g30 vtune vg 0 vdd 0 ciera_array
 XL0 p0 n0 vtank ciera_ind
@@ -76,10 +81,8 @@ XNN3 n3 0 tank_noise
 
 .control
 set num_threads=1
-* 40 ns: the cores reach full amplitude within 5 ns at tt, but from a noise start at ss_cold they
-* ran up to 150 deg apart until 20 ns and pulled into phase only after 22 ns. The last 10 ns are
-* measured.
-tran 5p 40n 0 10p
+* 32 ns, of which the last 10 ns are measured
+tran 5p 32n 0 10p
 set filetype=binary
 write array.raw v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 .endc

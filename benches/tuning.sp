@@ -39,28 +39,31 @@ XRL12 vdd g12 0 sky130_fd_pr__res_high_po w=5.73 l=4
 XRL23 vdd g23 0 sky130_fd_pr__res_high_po w=5.73 l=4
 XRL30 vdd g30 0 sky130_fd_pr__res_high_po w=5.73 l=4
 
-* Schedule: 30 ns of start-up, then each code in turn, counting up from 0. VTUNE runs up
+* Schedule: 28 ns of start-up, then each code in turn, counting up from 0. VTUNE runs up
 * through 0, 1/2 and 1 of VDD on even codes and back down on odd ones. A code's first point
-* lasts 40 ns: the bank logic, the bank plates and the varactor gates settle through their
+* lasts 42 ns: the bank logic, the bank plates and the varactor gates settle through their
 * bias resistors (4e-4 from the final frequency 30 ns and 2e-4 from it 36 ns after code 3
 * went to 4, extracted array at ss_hot). After a VTUNE step the varactor gates, kicked through the varactors,
 * return through 4.5 kohm with about 20 ns, longest as the varactors turn on from 1/2 to 1
-* of VDD: that point lasts 56 ns and the others 32 ns. At 12 ns a point read the flat end
-* 3e-4 the wrong way, so there are three points a code, not five. The measurement finds the
-* plateaus from these source nodes.
-VB0 b0s 0 pwl(0 0 158n 0 158.1n {vdd} 262n {vdd} 262.1n 0 390n 0 390.1n {vdd} 494n {vdd}
-+ 494.1n 0 622n 0 622.1n {vdd} 726n {vdd} 726.1n 0 854n 0 854.1n {vdd})
-VB1 b1s 0 pwl(0 0 262n 0 262.1n {vdd} 494n {vdd} 494.1n 0 726n 0 726.1n {vdd})
-VB2 b2s 0 pwl(0 0 494n 0 494.1n {vdd})
+* of VDD: that point lasts 56 ns, the 1/2 point 48 ns and the last point of a falling sweep 32 ns.
+* At 12 ns a point read the flat end 3e-4 the wrong way, so there are three points a code, not
+* five. At 32 ns the 1/2 point at ss_cold read code 2's flat end 2.4e-4 the wrong way, still
+* falling about 0.1 MHz every 4 ns. With a 40 ns first point, an edge fell at 742.1 ns, on a step
+* of the bench noise (164 ps), so the first point is 42 ns. The measurement finds the plateaus
+* from these source nodes.
+VB0 b0s 0 pwl(0 0 174n 0 174.1n {vdd} 296n {vdd} 296.1n 0 442n 0 442.1n {vdd} 564n {vdd} 564.1n 0
++ 710n 0 710.1n {vdd} 832n {vdd} 832.1n 0 978n 0 978.1n {vdd})
+VB1 b1s 0 pwl(0 0 296n 0 296.1n {vdd} 564n {vdd} 564.1n 0 832n 0 832.1n {vdd})
+VB2 b2s 0 pwl(0 0 564n 0 564.1n {vdd})
 RB0 b0s b0 1k
 RB1 b1s b1 1k
 RB2 b2s b2 1k
 
-VT vts 0 pwl(0 0 70n 0 70.1n {0.5*vdd} 102n {0.5*vdd} 102.1n {vdd} 198n {vdd} 198.1n {0.5*vdd}
-+ 230n {0.5*vdd} 230.1n 0 302n 0 302.1n {0.5*vdd} 334n {0.5*vdd} 334.1n {vdd} 430n {vdd}
-+ 430.1n {0.5*vdd} 462n {0.5*vdd} 462.1n 0 534n 0 534.1n {0.5*vdd} 566n {0.5*vdd} 566.1n {vdd}
-+ 662n {vdd} 662.1n {0.5*vdd} 694n {0.5*vdd} 694.1n 0 766n 0 766.1n {0.5*vdd} 798n {0.5*vdd}
-+ 798.1n {vdd} 894n {vdd} 894.1n {0.5*vdd} 926n {0.5*vdd} 926.1n 0)
+VT vts 0 pwl(0 0 70n 0 70.1n {0.5*vdd} 118n {0.5*vdd} 118.1n {vdd} 216n {vdd} 216.1n {0.5*vdd}
++ 264n {0.5*vdd} 264.1n 0 338n 0 338.1n {0.5*vdd} 386n {0.5*vdd} 386.1n {vdd} 484n {vdd}
++ 484.1n {0.5*vdd} 532n {0.5*vdd} 532.1n 0 606n 0 606.1n {0.5*vdd} 654n {0.5*vdd} 654.1n {vdd}
++ 752n {vdd} 752.1n {0.5*vdd} 800n {0.5*vdd} 800.1n 0 874n 0 874.1n {0.5*vdd} 922n {0.5*vdd}
++ 922.1n {vdd} 1020n {vdd} 1020.1n {0.5*vdd} 1068n {0.5*vdd} 1068.1n 0)
 RT vts vtune 100
 
 * cores, ring and inductors
@@ -107,7 +110,7 @@ XNN3 n3 0 tank_noise
 
 .control
 set num_threads=1
-tran 2p 958n 0 10p
+tran 2p 1100n 0 10p
 set filetype=binary
 write tuning.raw v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(vts) v(b0s) v(b1s) v(b2s)
 .endc

@@ -587,3 +587,21 @@ R_p) but halve the straps that carry the drain current.
   The link's edge bands now follow the core's inner corner exactly (P, ground, N at fixed heights).
 - Magic reloads a cell's stale `.mag` file from its working folder in place of the script's drawing, so the
   build empties the layout folder before it draws.
+
+## Array bench on the resistance extraction: slow, and unlocked at ss_cold
+
+The array bench took 627 s of CPU time at tt on the resistance extraction, against about 100 s on our merged
+one, so it was cut to 25 ns with a stiffer tail bias (ten kit references into a 50/0.5 diode, as in the tuning
+bench; behind one 50 uA diode the tail line settled with about 20 ns and the amplitude fell 7 % from 5 to
+40 ns). At ss_cold the cores, started by the bench's noise alone, then ran 90 to 150 deg apart until 20 ns
+and read 172 deg over the last 10 ns; at 40 ns they were still 4 deg apart over 30 to 40 ns (two cores
+counted locked). The cores now start as in the macro: all four enabled together at 1 ns, each by its own
+kick, in a 40 ns run.
+
+## Tuning's flat end read the wrong way at ss_cold
+
+With the bank switches doubled and the fixed MIM trimmed, the tuning bench at ss_cold read code 2 at 2.4663,
+2.4669 and 2.3946 GHz for VTUNE at 0, 1/2 and 1 of VDD, a rise of 2.4e-4 against the 2e-4 that the
+measurement allows on a flat end. The frequency after the step to 1/2 of VDD was still falling about 0.1 MHz
+every 4 ns at the end of its 32 ns point: the varactor gates' return after the kick of the VTUNE step. The
+1/2 point now lasts 48 ns.
