@@ -32,9 +32,10 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
-# Four benches at a time at most: eight copies of a 30 ns wake-up deck took 109 s of CPU time
-# each, against 94 s for four and 80 s for one alone.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+# Two benches at a time at most: eight copies of a 30 ns wake-up deck took 109 s of CPU time
+# each, against 94 s for four and 80 s for one alone. With the array's resistance-extracted
+# benches, four at a time took the CI past its CPU budget.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff: build
 	@for config in $(CONFIGS); do \

@@ -81,8 +81,10 @@ XNN3 n3 0 tank_noise
 
 .control
 set num_threads=1
-* 32 ns, of which the last 10 ns are measured
-tran 5p 32n 0 10p
+* 32 ns, of which the last 10 ns are measured. A 20 ps step ceiling: at tt it read 2.4758 GHz
+* against 2.4882 GHz at 10 ps (0.5 % low), the same four cores locked and the amplitude within
+* 0.02 %, in 6.9 against 10.9 minutes of a run with its extraction.
+tran 5p 32n 0 20p
 set filetype=binary
 write array.raw v(p0) v(n0) v(p1) v(n1) v(p2) v(n2) v(p3) v(n3)
 .endc

@@ -4,8 +4,8 @@
 * cross-coupled pair
 * 240/0.15: loop gain above 4 at ss_hot, and a V_GS low enough to keep the
 * tail in saturation at VTANK = 0.95 V
-* Fingers of 2.5 um: each is contacted at one end only, and a shorter finger keeps its
-* gate resistance under 2 % of its reactance at the carrier.
+* Fingers of 2.5 um: each is contacted at one end only, and the short finger keeps its gate
+* resistance near 420 ohm, poly and contact, about 3 % of its gate's reactance at the carrier.
 XM1 P N S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=96 ad=34.8 as=35.53 pd=267.8 ps=273.4
 XM2 N P S VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=96 ad=34.8 as=35.53 pd=267.8 ps=273.4
 

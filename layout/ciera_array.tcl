@@ -514,7 +514,8 @@ set tail_line [expr {$left_rail - 7.6}]
 
 # Cross-coupled pair: four rows up the axis in ABBA order, each one device of 48 fingers of
 # 2.5 um with a dummy finger at each end in the same diffusion. The short fingers keep each
-# one's gate resistance near 270 ohm, under 2 % of its reactance at the carrier. Each row's
+# one's gate resistance near 420 ohm (a third of its poly's 800 ohm and one 152 ohm contact), about
+# 3 % of the reactance of its 4.4 fF of gate at the carrier. Each row's
 # drains go straight up to its own tank stripe on metal 4 and 5, and its gates, contacted on
 # alternate ends, reach the other side's stripe through risers at the row's ends.
 set pair_pitch 4.07
@@ -857,6 +858,7 @@ foreach name {XMP XMN} cy {3.0 21.0} band {{0.6 5.0} {14.0 28.0}} sign {1 -1} {
     cstack $mid [expr {$cy + 2.035}] 0.6 0.6 m2 m3
     rect m3 0 [expr {$cy + 1.75}] $mid [expr {$cy + 2.32}]
 }
+# XMP's ring ground, below the ground band, joins it at the left edge
 rect m3 0 4.75 2.5 6.5
 set caps_y 31.0
 # the gate line carries the two switches' gate current between them: metal 1 and 2

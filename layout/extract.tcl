@@ -15,7 +15,7 @@ ext2spice format ngspice
 ext2spice scale off
 ext2spice cthresh 0
 ext2spice extresist off
-ext2spice merge aggressive
+ext2spice merge none
 ext2spice subcircuit top on
 ext2spice -o ciera_array_flat.spice ciera_array_flat
 
@@ -33,12 +33,18 @@ close $handle
 # each net keeps its whole capacitance. Of 1,874 capacitors about 1,350 are such, 4 % of the
 # total; they took a fifth of the array bench's ngspice time and moved none of its figures.
 set lump 3.0
+# a SPICE number with Magic's suffixes
+proc number {text} {
+    if {![regexp {^([0-9.eE+-]+)([kmunpf]?)$} $text - value unit]} { error "number $text" }
+    return [expr {$value * [dict get {k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 {} 1.0} $unit]}]
+}
 proc femto {text} {
     if {![regexp {^([0-9.eE+-]+)([afpnu]?)$} $text - value unit]} { error "capacitance $text" }
     return [expr {$value * [dict get {a 1e-3 f 1.0 p 1e3 n 1e6 u 1e9 {} 1e15} $unit]}]
 }
 set body {}
 set ground [dict create]
+set fets [dict create]
 set header 0
 foreach line $lines {
     if {[string match ".subckt ciera_array_flat*" $line]} { set header 1; continue }
@@ -54,12 +60,37 @@ foreach line $lines {
             continue
         }
     }
-    # A merged transistor keeps one mismatch draw for all its fingers. The kit scales that draw by
-    # 1/sqrt(l*w*mult), so mult must carry the finger count, or the draw is that of one finger.
-    if {[regexp {^X\S*\s.*\ssky130_fd_pr__[np]fet_\S+\s.*\sM=(\d+)} $line - fingers]} {
-        append line " mult=$fingers"
+    # Fingers are merged here, not by Magic. Magic writes a transistor whose drain and source are one
+    # node (a dummy, a varactor) with the whole node's junction area on its first finger and none on
+    # the others, and its own merge repeated the first finger's area on every finger it merged.
+    if {[regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\S+)\s+(.*)$} $line - d g s b model params]} {
+        set p [dict create]
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $params] { dict set p $key [number $value] }
+        # the drain and source in a fixed order, with their areas
+        if {[string compare $d $s] > 0} {
+            lassign [list $s $d] d s
+            lassign [list [dict get $p as] [dict get $p ps] [dict get $p ad] [dict get $p pd]] ad pd as ps
+        } else {
+            lassign [list [dict get $p ad] [dict get $p pd] [dict get $p as] [dict get $p ps]] ad pd as ps
+        }
+        set key [list $d $g $s $b $model [dict get $p w] [dict get $p l]]
+        if {![dict exists $fets $key]} { dict set fets $key {0 0.0 0.0 0.0 0.0} }
+        lassign [dict get $fets $key] n sad spd sas sps
+        dict set fets $key [list [incr n] [expr {$sad + $ad}] [expr {$spd + $pd}] [expr {$sas + $as}] [expr {$sps + $ps}]]
+        continue
     }
     if {[string match ".ends*" $line]} {
+        # Each merged transistor carries its fingers' mean areas, so that M fingers sum to the drawn
+        # total, and mult the finger count: the kit scales a transistor's mismatch draw by
+        # 1/sqrt(l*w*mult), so without it a merged transistor draws the mismatch of one finger.
+        set k 0
+        dict for {key sums} $fets {
+            lassign $key d g s b model w l
+            lassign $sums n ad pd as ps
+            set mean [lmap v [list $ad $pd $as $ps] { format %.6g [expr {$v / $n}] }]
+            lappend body [format "XM%d %s %s %s %s %s ad=%s pd=%s as=%s ps=%s w=%s l=%s M=%d mult=%d" \
+                [incr k] $d $g $s $b $model {*}$mean [format %.6g $w] [format %.6g $l] $n $n]
+        }
         set k 0
         dict for {net c} $ground { lappend body [format "CL%d %s VSS %.4ff" [incr k] $net $c] }
         set line ".ends ciera_array"

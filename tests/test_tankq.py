@@ -28,14 +28,6 @@ def waves_of(qs, f=None):
     return waves
 
 
-def run(monkeypatch, capsys, waves):
-    monkeypatch.setattr(tankq.bench, "load", lambda name: waves)
-    with pytest.raises(SystemExit) as stop:
-        tankq.body()
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return stop.value.code, {name: float(value) for name, value in printed.items()}
-
-
 @pytest.mark.parametrize("q", [8.0, 12.0])
 def test_known_q(q):
     f = sweep()
@@ -50,8 +42,8 @@ def test_a_coarse_log_sweep_still_reads_q():
     assert tankq.tank_q(f, parallel_rlc(f, 12.0))[0] == pytest.approx(12.0, rel=0.01)
 
 
-def test_the_weakest_core_is_printed(monkeypatch, capsys):
-    code, figures = run(monkeypatch, capsys, waves_of((12.0, 8.0, 12.0, 12.0)))
+def test_the_weakest_core_is_printed(run_post):
+    code, figures = run_post(tankq, waves_of((12.0, 8.0, 12.0, 12.0)))
     assert code == 0
     assert figures["q_min"] == pytest.approx(8.0, rel=0.01)
     assert figures["f0_ghz"] == pytest.approx(2.44, abs=1e-3)
@@ -77,18 +69,11 @@ def test_a_low_q_over_the_sweep_fails():
         tankq.tank_q(f, parallel_rlc(f, 1.4))
 
 
-def test_missing_core_fails(monkeypatch, capsys):
+@pytest.mark.parametrize("vector", ["z2_im", "hz"])
+def test_a_missing_vector_fails(run_post, vector):
     waves = waves_of((8.0,) * 4)
-    del waves["z2_im"]
-    code, figures = run(monkeypatch, capsys, waves)
-    assert code == 1
-    assert figures == {}
-
-
-def test_missing_frequency_fails(monkeypatch, capsys):
-    waves = waves_of((8.0,) * 4)
-    del waves["hz"]
-    code, figures = run(monkeypatch, capsys, waves)
+    del waves[vector]
+    code, figures = run_post(tankq, waves)
     assert code == 1
     assert figures == {}
 

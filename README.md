@@ -199,8 +199,8 @@ what it moved.
 
 The array, `ciera_array`, is drawn by one Magic script, `layout/ciera_array.tcl`, from the kit's device
 generators, and `make layout` writes `build/layout/ciera_array.gds` with our own capacitance extraction,
-`build/layout/ciera_array.spice`, in which Magic merges parallel fingers (216 MOSFETs against the 2,276 fingers
-that LVS extracts) and couplings under 3 fF between two nets are taken to VSS at both ends, so every net keeps
+`build/layout/ciera_array.spice`, in which our script merges parallel fingers (216 MOSFETs against the 2,276 fingers
+that LVS extracts, each merged one carrying its fingers' mean junction areas) and couplings under 3 fF between two nets are taken to VSS at both ends, so every net keeps
 its capacitance (693 capacitors). The inductors, bias, buffer and sequencer stay schematic. The array's own
 configuration, `signoff/ciera_array.toml`, judges the drawing with its wiring resistance as well, which
 signoff extracts itself (about 63,000 resistors).

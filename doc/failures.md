@@ -605,3 +605,16 @@ With the bank switches doubled and the fixed MIM trimmed, the tuning bench at ss
 measurement allows on a flat end. The frequency after the step to 1/2 of VDD was still falling about 0.1 MHz
 every 4 ns at the end of its 32 ns point: the varactor gates' return after the kick of the VTUNE step. The
 1/2 point now lasts 48 ns.
+
+## Model agreement 16 % after the pair's dummies joined its diffusion
+
+The first clean-clone CI on the redrawn array missed the model row at ss_cold: the transistors' amplitude
+read 16.2 % above the model's (1149 against 963 mV), against 11.1 % before. Magic writes a transistor whose
+drain and source are one node (the pair's dummy fingers, now in the end units' diffusion, and the varactors)
+with that node's whole junction area on its first finger and none on the others, and its own merge of
+parallel fingers repeated the first finger's values on each of the eight dummies it merged. Our merged
+extraction thus gave each core's tail node 1,290 um2 of junction against the 161 um2 that Magic wrote, and
+VTUNE 14,200 um2 against 418 um2. Our extraction now merges the fingers itself, with each merged
+transistor carrying its fingers' mean areas, so that the fingers sum to what Magic wrote. The model bench at
+ss_cold then reads 12.5 % (1100 against 962 mV). Magic's own double count stays, as in signoff's extraction:
+the node total on the dummy comes on top of the areas it writes on the pair's and the tail's fingers.
