@@ -33,8 +33,8 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 # Two benches at a time at most: eight copies of a 30 ns wake-up deck took 109 s of CPU time
-# each, against 94 s for four and 80 s for one alone. With the array's resistance-extracted
-# benches, four at a time took the CI past its CPU budget.
+# each, against 94 s for four and 80 s for one alone. Four at a time, a clean-clone CI took 157.5
+# CPU-minutes before the array's resistance-extracted benches, which add about 20 more.
 SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
 
 signoff: build
