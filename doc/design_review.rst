@@ -37,7 +37,7 @@ Plan review
      - A CORES change drops READY, raises PRE, applies the new enables at the next edge and repeats
        the count. One registered copy of CORES feeds both the change detector and the enables.
      - ``make modes`` at tt, ss_cold and ff_hot (CORES 1 to 4, 4 to 1, 1 to 2, 2 to 4, and a 3 ns PD
-       pulse), judged against the wake-up limits, with the flow's routed sequencer: worst 52.16 ns to
+       pulse), judged against the wake-up limits, with the flow's routed sequencer, on the first drawing of the array: worst 52.16 ns to
        READY, 0.20 % and 0.30 deg at READY (ss_cold).
    * - 3
      - Varactor step outside the VTUNE range
@@ -298,7 +298,7 @@ its extraction.
        2 f0 behaviour.
      - moderate
      - Wake-up and rcouple once at k = 0.5 and Q = 8 (`make crossings`).
-     - At tt with k = 0.5 and Q = 8, extracted array, the cores still lock (0.45 deg at READY, 46.8 ns),
+     - At tt with k = 0.5 and Q = 8, extracted first drawing of the array, the cores still lock (0.45 deg at READY, 46.8 ns),
        but the switch pulls like 141 ohm (reff_ohm 130 ohm) against 39 ohm with k = 0.8, while R_eq of
        equation 5.15 stays at 41 ohm. The datasheet gives L, Q and k as the inductor the macro expects.
 

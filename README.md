@@ -129,7 +129,7 @@ clock high in power-down (design failures).
 | iref_never_isolated | the reference pin left connected in power-down | powerdown_current |
 | winding_loss_decade | each inductor half's series loss a decade high | function_tt, 2.090 GHz against 2.40 |
 | pre_released_with_cen | PRE released on the edge that applies CEN | logic_bench, 108 failures |
-| ring_link_swapped (array) | the ring links' switches crossed on one side | LVS |
+| ring_link_swapped (array) | the ring link's P and N bands swapped at its edges | LVS |
 
 The winding-loss fault is in a block that stays schematic and that the model bench simulates. On the model
 bench at tt it moves the model's tank to Q = 1.5 and R_p = 68 ohm, its amplitude from 1004 to 120 mV and its
@@ -163,7 +163,8 @@ in silicon, the array runs about 1.2 % higher than the benches say.
 the specification's ranges, and `make modes` ran the mode-change bench at three corners. Both are outside CI
 and ran on the extracted array. The crossings ran with the circuits before the flow's routed sequencer, the OR
 clock gate and the extraction's mismatch fix, and were not run again since. The modes run below is of the
-present circuits.
+circuits before the array was redrawn for its currents (first drawing, 20/0.15 bank switches a unit); neither
+target has been run on the present drawing.
 
 | Run | Result |
 |---|---|
@@ -172,7 +173,7 @@ present circuits.
 | ss devices, low res and cap, ss_hot supplies | every row met, with the highest lowest frequency of the crossings, 2.333 GHz |
 | ff devices, high res and cap, ff_hot supplies | every row met except the device voltage (2.057 V, as at ff_hot), with the lowest band top of any run, 2.510 GHz |
 | tt, inductor halves at k = 0.5, Q = 8 | wake-up met (46.8 ns, 0.45 deg at READY), but the switch pulls like 141 ohm against 39 ohm at k = 0.8 |
-| modes at tt, ss_cold, ff_hot, present circuits | every row met; worst event 52.16 ns from the change to READY (ss_cold, one core to four), 0.20 % at READY (ss_cold, two cores to four) and 0.30 deg (ss_cold, two cores to four); tt 51.82 ns, ff_hot 51.68 ns |
+| modes at tt, ss_cold, ff_hot, first drawing of the array | every row met; worst event 52.16 ns from the change to READY (ss_cold, one core to four), 0.20 % at READY (ss_cold, two cores to four) and 0.30 deg (ss_cold, two cores to four); tt 51.82 ns, ff_hot 51.68 ns |
 
 The mode-change bench changes CORES from one to four, four to one, one to two and two to four while awake and
 gives PD a 3 ns pulse.

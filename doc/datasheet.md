@@ -76,7 +76,8 @@ The macro expects a centre-tapped differential inductor on each core, with the c
 | Series resistance of each half | about 1 ohm (VTANK drop at 2.5 mA) |
 
 The halves' coupling sets the tank's common-mode inductance (0.14 nH a node at k = 0.8), which the ring's
-switches see at twice the carrier. A run outside CI with k = 0.5 and Q = 8 at tt still met the wake-up rows
+switches see at twice the carrier. A run outside CI with k = 0.5 and Q = 8 at tt, on the first drawing of the
+array, still met the wake-up rows
 (46.8 ns, 0.45 deg between cores at READY), but the ring then pulled like 141 ohm instead of 39 ohm, so a
 spiral with weaker coupling should be simulated with the macro before it is used.
 
