@@ -353,7 +353,9 @@ numbers of the design review's table "Review of the drawn array, the model and t
        tank branch strapped onto it, P and N mirrored about the axis. Bank switches 40/0.15 a unit and ring
        switches of 2.5 um fingers, after the first redrawing read a tank Q of 7.65 to 7.82 (design failures,
        "Tank Q 7.7 on the redrawn array").
-     - Rows array_locked and tank_q of the array's own configuration, resistance extracted (CI): FIGURE_ARRAY
+     - Rows array_locked and tank_q of the array's own configuration, resistance extracted (CI run of
+       7275a00): four cores locked at tt, ss_cold and ff_hot (0.81, 0.79, 0.81 V; 2.476, 2.423, 2.532 GHz),
+       tank Q 8.33, 8.40 and 8.28
    * - 37
      - Tail and VSS paths starve the cores
      - tt, resistance extracted: 52 to 84 ohm from VSS to the tail sources, 5 mA through one via2.

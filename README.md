@@ -7,7 +7,7 @@ block is transistors on the kit's devices. The array of four cores and the ring 
 LVS clean, and every bench that holds the array runs its extraction. The sequencer goes through the stock
 OpenROAD flow, and the benches run its routed netlist. The macro meets its wake-up, phase, tuning, swing, power,
 power-down and coupling figures at every corner and in mismatch. Its Verilog-A model agrees with the
-transistors' amplitude within 11.1 %, and the Leeson estimate gives four cores 6.0 dB less phase noise than
+transistors' amplitude within 12.5 %, and the Leeson estimate gives four cores 6.0 dB less phase noise than
 one. The device voltage at the fast, hot corner is still open (2.057 V against 1.98 V) after three recorded
 attempts. The datasheet is `doc/datasheet.md`.
 
@@ -30,8 +30,8 @@ attempts. The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are printed by `signoff run signoff/ciera.toml` in a clean-clone run of `.ci/run`, with the
-kit's SKY130 models. Every bench that holds the array (wakeup, wakeup_vtune, tuning, swing, pdcur) runs our
+The figures below are printed by `signoff run signoff/ciera.toml` in a clean-clone run of `.ci/run` at commit
+7275a00, with the kit's SKY130 models. Every bench that holds the array (wakeup, wakeup_vtune, tuning, swing, pdcur) runs our
 merged extraction of the drawn array; the bias block, buffer and inductors are schematic, and the sequencer is
 the flow's routed netlist as kit cells with each net's extracted capacitance. The model bench fits its
 Verilog-A model from block runs at each corner and compares it with four transistor cores on the extracted
@@ -43,34 +43,36 @@ bench and the corner where the worst value fell. Rows still open are in `signoff
 
 | Row | Limit | Worst | Run | Status |
 |---|---|---|---|---|
-| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.435 GHz | wakeup, tt, extracted | met |
+| Frequency after wake-up, code 4 | 2.40 to 2.48 GHz | 2.450 GHz | wakeup, tt, extracted | met |
 | Cores locked after wake-up | 4 | 4 | wakeup, every corner, extracted | met |
-| PD release to READY | 60 ns at most | 47.05 ns | wakeup, ss_hot, extracted | met |
-| Amplitude error at READY | 10 % at most | 0.17 % | wakeup, ss_cold, extracted | met |
-| Phase between cores at READY | 5 deg at most | 0.30 deg | wakeup, ss_cold, extracted | met |
-| Phase between cores, steady state | 5 deg at most | 0.28 deg | wakeup, ss_cold, extracted | met |
-| The same four, eight mismatch samples | as above | 47.07 ns, 0.38 %, 0.36 deg, 0.35 deg | wakeup, ss_cold samples 7, 5, 7 and 7, extracted | met |
-| Frequency at READY against final (our own row) | 1000 ppm at most | 95 ppm, 228 ppm in the samples | wakeup, ss_cold and its sample 5, extracted | met |
-| Tail current as PRE falls against final (our own row) | 5 % at most | 1.18 %, 3.28 % in the samples | wakeup, ss_hot and ss_cold sample 1, extracted | met |
+| PD release to READY | 60 ns at most | 47.06 ns | wakeup, ss_hot, extracted | met |
+| Amplitude error at READY | 10 % at most | 0.18 % | wakeup, ss_cold, extracted | met |
+| Phase between cores at READY | 5 deg at most | 0.43 deg | wakeup, ss_cold, extracted | met |
+| Phase between cores, steady state | 5 deg at most | 0.44 deg | wakeup, ss_cold, extracted | met |
+| The same four, eight mismatch samples | as above | 47.08 ns, 0.39 %, 0.60 deg, 0.58 deg | wakeup, ss_cold samples 7, 5, 3 and 3, extracted | met |
+| Frequency at READY against final (our own row) | 1000 ppm at most | 81 ppm, 219 ppm in the samples | wakeup, ss_cold and its sample 5, extracted | met |
+| Tail current as PRE falls against final (our own row) | 5 % at most | 1.05 %, 2.91 % in the samples | wakeup, ss_hot and ss_cold sample 1, extracted | met |
 | Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | tuning, ff_hot, extracted | met |
-| Highest frequency reached | 2.48 GHz at least | 2.530 GHz | tuning, ss_hot, extracted | met |
-| Least overlap of adjacent codes | 0 MHz at least | 30.1 MHz | tuning, ss_cold, extracted | met |
-| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 480 mV | swing, ff_hot, four cores, extracted | met |
+| Highest frequency reached | 2.48 GHz at least | 2.551 GHz | tuning, ss_hot, extracted | met |
+| Least overlap of adjacent codes | 0 MHz at least | 26.9 MHz | tuning, ss_cold, extracted | met |
+| Swing at the divider, 1, 2 and 4 cores | 300 mV at least | 483 mV | swing, ff_hot, one core, extracted | met |
 | Power, four cores | 35 mW at most | 26.9 mW | swing, tt, extracted | met |
 | Power-down current, CLK running | 5 uA at most | 0.57 uA | pdcur, ff_hot, extracted | met |
-| Coupling resistance against calibrated phase pull | 15 % at most | 6.6 % | rcouple, ss_hot, schematic cores and ring | met |
+| Coupling resistance against calibrated phase pull | 15 % at most | 8.3 % | rcouple, ss_cold, schematic cores and ring | met |
 | Largest device voltage, wake-up and steady state | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | wakeup and swing, extracted | open at ff_hot |
 | The same at VTUNE = 0 and VDD | 1.98 V at most | 2.057 V | wakeup_vtune, ff_hot, extracted | open |
-| Model amplitude against the transistors, four cores | 15 % at most | 11.1 % | model, ss_cold, model and extracted | met |
+| Model amplitude against the transistors, four cores | 15 % at most | 12.5 % | model, ss_cold, model and extracted | met |
 | Phase noise at 1 MHz, one core less four (estimate) | 4.5 dB at least | 6.02 dB | model, ss_cold, model estimate | met |
-| Phase noise at 1 MHz, one core (stretch, estimate) | -117 dBc/Hz | -119.4 dBc/Hz | model, ss_hot, model estimate | printed |
-| Phase noise at 1 MHz, four cores (stretch, estimate) | -123 dBc/Hz | -125.5 dBc/Hz | model, ss_hot, model estimate | printed |
+| Phase noise at 1 MHz, one core (stretch, estimate) | -117 dBc/Hz | -119.7 dBc/Hz | model, ff_hot, model estimate | printed |
+| Phase noise at 1 MHz, four cores (stretch, estimate) | -123 dBc/Hz | -125.7 dBc/Hz | model, ff_hot, model estimate | printed |
 | Sequencer testbench failures | 0 | 0 of 877 checks | logic, RTL with the kit's cell models, Icarus | met |
 | Unknown outputs after reset | 0 | 0 | logic, reset test, Icarus | met |
 | Flow violations (route, antenna, DRC) | 0 | 0 | flow, stock OpenROAD flow, sky130hd | met |
 | Setup and hold slack, slow and fast, 5 % derate | 0 ns at least | 1.758, 0.539, 4.137, 0.204 ns | flow, ss -40 C 1.60 V and ff -40 C 1.95 V | met |
+| Cores locked, resistance extracted (our own row, array configuration) | 4 | 4 | array, tt, ss_cold and ff_hot, resistance extracted | met |
+| Least tank Q, resistance extracted (our own row, array configuration) | 8 at least | 8.28 | tankq, ff_hot, resistance extracted | met |
 
-At the pins the macro takes 11.1 mW with one core, 16.3 mW with two and 26.8 mW with four (swing, tt,
+At the pins the macro takes 11.2 mW with one core, 16.4 mW with two and 26.9 mW with four (swing, tt,
 extracted). The device-voltage misses at ff_hot are steps past a rail on wake-up edges, where VDD equals the
 1.98 V limit: the NMOS that lifts the fast VG string (its gate carried 77 mV above VDD as the string comes
 up), PRE_B, the cores' hold lines and some twenty logic lines that pass VDD by 1 to 80 mV. The design failures
@@ -78,7 +80,7 @@ note says what was mended on the way from 2.13 V, the three recorded attempts, a
 
 The coupling row judges the resistance over the whole cycle (reff_ohm) against the phase pull of a detuned
 pair, calibrated on resistor-coupled pairs at the same codes. R_eq of equation 5.15 of the multicore
-oscillator thesis (Section 5.3.1) is printed beside it and reads 4 to 19 % low. The design review says why.
+oscillator thesis (Section 5.3.1) is printed beside it and reads 4 to 18 % low. The design review says why.
 
 ### Model and phase-noise estimate
 
@@ -88,22 +90,23 @@ against its differential voltage, with like nodes of adjacent enabled cores coup
 bench (`ciera_measure/model.py`) runs the block decks at the corner it is given (the pair's I-V, capacitance
 and noise on the schematic core and bias, the tank's impedance on the extracted array with its loads, the ring
 switch's conductance, a seeded mismatch run of 16 schematic cores for the spread), a 30 ns run of four
-transistor cores on the extracted array, and the model with one, two and four cores. One corner takes about
-1.5 CPU-minutes.
+transistor cores on the extracted array, and the model with one, two and four cores. One corner took about
+50 s of wall time in the CI run named above.
 
 | Figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| Amplitude, model against transistors | 1004 / 1066 mV | 919 / 1034 mV | 1104 / 1125 mV | 911 / 992 mV |
-| Model error | 5.8 % | 11.1 % | 1.9 % | 8.2 % |
-| Phase noise, 1 / 2 / 4 cores (estimate) | -120.0 / -123.1 / -126.1 | -120.6 / -123.6 / -126.6 | -119.7 / -122.8 / -125.8 | -119.4 / -122.5 / -125.5 dBc/Hz |
-| Noise factor (estimate) | 9.3 | 9.2 | 9.4 | 7.7 |
-| R_eq of a ring switch, coupling bandwidth | 33 ohm, 712 MHz | 123 ohm, 187 MHz | 21 ohm, 1182 MHz | 81 ohm, 274 MHz |
+| Amplitude, model against transistors | 1043 / 1109 mV | 962 / 1100 mV | 1136 / 1142 mV | 964 / 1057 mV |
+| Model error | 5.9 % | 12.5 % | 0.6 % | 8.8 % |
+| Phase noise, 1 / 2 / 4 cores (estimate) | -120.1 / -123.1 / -126.2 | -120.7 / -123.8 / -126.8 | -119.7 / -122.7 / -125.7 | -119.8 / -122.8 / -125.8 dBc/Hz |
+| Noise factor (estimate) | 9.9 | 9.7 | 10.2 | 8.1 |
+| R_eq of a ring switch, coupling bandwidth | 35 ohm, 696 MHz | 115 ohm, 205 MHz | 22 ohm, 1130 MHz | 80 ohm, 284 MHz |
 
-The model reads low at every corner. The tank's loss at full swing equals its small-signal R_p (345 against
-346 ohm at tt), but the pair gives 7.5 % (tt) to 13.5 % (ss_cold) more current at 2.44 GHz than its DC curve,
-because the tail's common node swings 0.35 to 0.53 V at twice the carrier. A fit to a driven run of the pair
-would take that in. The noise factor is about 9 rather than the plan's 2.5, because the tail's noise reaches
-the tank once the pair has switched. The kit's poly resistors do make noise in `.noise` (29 to 50 % of the
+The model reads low at every corner. A study on the first drawing of the array found the tank's loss at full
+swing equal to its small-signal R_p (345 against 346 ohm at tt), and the pair giving 7.5 % (tt) to 13.5 %
+(ss_cold) more current at 2.44 GHz than its DC curve, because the tail's common node swings 0.35 to 0.53 V at
+twice the carrier; it was not repeated on the present drawing. A fit to a driven run of the pair would take
+that in. The noise factor is 8 to 10 rather than the plan's 2.5, because the tail's noise reaches the tank once
+the pair has switched. The kit's poly resistors do make noise in `.noise` (40 to 61 % of the
 core's passive noise at balance), and the bench fails if they show none.
 
 ### Sequencer
@@ -127,35 +130,48 @@ clock high in power-down (design failures).
 | Fault | Slip | Caught by |
 |---|---|---|
 | iref_never_isolated | the reference pin left connected in power-down | powerdown_current |
-| winding_loss_decade | each inductor half's series loss a decade high | function_tt, 2.090 GHz against 2.40 |
+| winding_loss_decade | each inductor half's series loss a decade high | function_tt, 2.121 GHz against 2.40 |
 | pre_released_with_cen | PRE released on the edge that applies CEN | logic_bench, 108 failures |
 | ring_link_swapped (array) | the ring link's P and N bands swapped at its edges | LVS |
 
 The winding-loss fault is in a block that stays schematic and that the model bench simulates. On the model
-bench at tt it moves the model's tank to Q = 1.5 and R_p = 68 ohm, its amplitude from 1004 to 120 mV and its
-one-core phase-noise estimate from -120.0 to -99.8 dBc/Hz (the transistors run at 120 mV too, so the model
-still agrees within 0.2 %). The model's rows follow the circuit, as they should, so the fault is caught on the
-transistors, where the cores fall to 2.09 GHz.
+bench at tt, in a run on the first drawing of the array, it moved the model's tank to Q = 1.5 and R_p = 68 ohm,
+its amplitude from 1004 to 120 mV and its one-core phase-noise estimate from -120.0 to -99.8 dBc/Hz (the
+transistors ran at 120 mV too, so the model still agreed within 0.2 %). The model's rows follow the circuit, as
+they should, so the fault is caught on the transistors, where the cores fall to 2.12 GHz in the CI run named
+above.
 
 ### Drawn array
 
-`signoff run signoff/ciera_array.toml` checks the array alone (CI): DRC in KLayout and Magic, LVS, our merged
-extraction, and four cores locked on the extracted array at code 4 and mid VTUNE. A planted layout fault (the
-ring links' switches crossed on one side) is caught by LVS.
+`signoff run signoff/ciera_array.toml` checks the array alone (CI): DRC in KLayout and Magic, LVS, and two
+rows of our own on the array with its wiring resistance, which signoff extracts itself (`parasitics = "rc"`,
+about 63,000 resistors): four cores locked at code 4 and mid VTUNE (array bench, the cores enabled together
+with their start kicks, 40 ns), and the least tank Q of the four cores from their differential impedance with
+the pairs off, code 4, mid VTUNE, inductor included (tankq bench). A planted layout fault (the ring link's P and
+N bands swapped at its edges) is caught by LVS. Figures of the CI run of commit 7275a00:
 
-| Figure | tt | ss_cold | ff_hot |
+| Figure, resistance extracted | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cores locked (4 at least) | 4 | 4 | 4 |
-| Worst phase between cores | 0.02 deg | 0.12 deg | 0.005 deg |
-| Frequency, code 4 | 2.436 GHz | 2.382 GHz | 2.497 GHz |
+| Worst phase between cores | 0.008 deg | 0.48 deg | 0.003 deg |
+| Frequency, code 4 | 2.476 GHz | 2.423 GHz | 2.532 GHz |
+| Differential amplitude a core | 0.81 V | 0.79 V | 0.81 V |
+| Least tank Q (8 at least) | 8.33 | 8.40 | 8.28 |
+| Tank R_p and resonance, pairs off | 327 ohm, 2.497 GHz | 320 ohm, 2.429 GHz | 335 ohm, 2.577 GHz |
 
-The array covers 699,935 um2 (CELL.area_um2) with 17,372 fF of wiring (CELL.wiring_fF). Each tank node holds
-553 to 564 fF of extracted capacitance (`python3 -m ciera_measure.nodecap` on our extraction), about 250 fF of
-it Magic's metal 4 to metal 3 term over the MIM plates (84 aF/um2 over their area), which the top plate should
-shield. The fixed MIM was trimmed for it, from 17.05 to 14.5 um a side, so
-that the extraction runs where the schematic with its wire estimates ran (2.439 against 2.440 GHz on the array
-bench at tt, before the bank's plate pull-downs). The trim follows Magic's count: if that term is not there
-in silicon, the array runs about 1.2 % higher than the benches say.
+The array bench runs with a stiffer tail bias than the macro's (design failures, "Array bench on the
+resistance extraction"), so its frequencies sit above the wake-up bench's. The resistance costs about 21
+CPU-minutes in CI: each array run took about 6 minutes and each tank-Q run about 1 minute (wall time of
+single-thread ngspice runs, two at a time), against about 100 s for an array run on our merged extraction.
+
+The array covers 398,888 um2 (CELL.area_um2, 378.9 by 1052.8 um) with 14,797 fF of wiring (CELL.wiring_fF).
+Each tank node carries 616 fF (P) and 586 fF (N) of wiring in our merged extraction (`python3 -m
+ciera_measure.nodecap`), Magic's metal 4 to metal 3 term over the MIM plates included. The band was
+re-centred for the new wiring with the fixed MIM, one 24.5 by 24.7 um unit a side, which puts code 4 at
+2.450 GHz at tt on the wake-up bench (centred at 2.440 GHz before the extraction's junction areas were mended,
+design failures). The tuning margins are then 113 MHz below the 2.40 GHz edge (lowest frequency 2.287 GHz at
+ff_hot), 71 MHz above the 2.48 GHz edge (highest 2.551 GHz at ss_hot) and an overlap of 26.9 MHz between
+adjacent codes at ss_cold.
 
 ### Corner crossings and mode changes
 
@@ -180,21 +196,21 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone of commit c504704, with an empty HOME and benches on the extracted
-array, took 37.6 minutes on eight cores and 136.3 CPU-minutes (134.8 user and 1.5 sys under `time`), within the
-180 CPU-minutes allowed for a machine of two cores. `make test` runs four benches at a time, or as many as the
-machine has cores if that is fewer. Summed over the run folders, the 20 wake-up runs took 68.6 minutes (about
-205 s each), the 12 swing runs 27.9, the four tuning runs 15.2, rcouple 5.1, the two wakeup_vtune runs 5.0 and
-pdcur 1.6, with the flow (75 s), the model bench, the faults (127 s) and the array's configuration on top.
+The whole of `.ci/run` on a clean clone of commit 7275a00, with an empty HOME and benches on the extracted
+array, took 91.6 minutes on eight cores and 176.5 CPU-minutes (174.8 user and 1.8 sys under `time`), within the
+180 CPU-minutes allowed for a machine of two cores. The machine ran up to four other single-thread simulations
+beside it for most of that run, which slows runs that share it (below). `make test` runs two benches at a
+time, or one on a machine of one core. Summed over the run folders (wall time of single-thread ngspice runs),
+the 20 wake-up runs took 65.4 minutes (about 196 s each), the 12 swing runs 38.5, the four tuning runs 17.8,
+the two wakeup_vtune runs 7.3, rcouple 6.9, the model bench 3.2 and pdcur 2.0; the array's configuration took
+about 23 minutes (21 of them its resistance-extracted array and tank-Q runs, 1 its extraction), and the faults
+4 minutes.
 
-The CI before took 194.4 CPU-minutes with eight benches at a time, and its wake-up runs 264 s each. Runs that
-share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s on
-average with four copies running and 109 s with eight, which accounts for about 14 % of the wake-up runs'
-22 %. The rest is the machine's own speed, which has differed by more than that between earlier CI runs of
-unchanged decks. rcouple now runs at a 10 ps step ceiling, which read reff and the calibrated pull within
-0.3 % of the 5 ps run, R_eq of equation 5.15 within 1.1 % and agree_pct within 0.13 points, at 72 % of its
-CPU time. The design failures note ("CI over its CPU budget on the extraction") gives what else was tried and
-what it moved.
+Runs that share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s
+on average with four copies running and 109 s with eight. rcouple runs at a 10 ps step ceiling, which read reff
+and the calibrated pull within 0.3 % of the 5 ps run, R_eq of equation 5.15 within 1.1 % and agree_pct within
+0.13 points, at 72 % of its CPU time. The design failures note ("CI over its CPU budget on the extraction")
+gives what else was tried and what it moved.
 
 ## Layout
 

@@ -89,23 +89,24 @@ blocks as schematic, "model" the Verilog-A model and its Leeson estimate.
 
 | Figure | Limit | Value | Source and run |
 |---|---|---|---|
-| PD falling to READY | 60 ns at most | 47.05 ns | extracted, wakeup, ss_hot |
-| Amplitude at READY against final | 10 % at most | 0.17 % | extracted, wakeup, ss_cold |
-| Phase between cores at READY | 5 deg at most | 0.30 deg | extracted, wakeup, ss_cold |
-| Phase between cores, steady state | 5 deg at most | 0.28 deg | extracted, wakeup, ss_cold |
-| Frequency at READY against final | 1000 ppm at most | 95 ppm | extracted, wakeup, ss_cold |
-| Frequency at code 4 | 2.40 to 2.48 GHz at tt | 2.435 GHz | extracted, wakeup, tt |
+| PD falling to READY | 60 ns at most | 47.06 ns | extracted, wakeup, ss_hot |
+| Amplitude at READY against final | 10 % at most | 0.18 % | extracted, wakeup, ss_cold |
+| Phase between cores at READY | 5 deg at most | 0.43 deg | extracted, wakeup, ss_cold |
+| Phase between cores, steady state | 5 deg at most | 0.44 deg | extracted, wakeup, ss_cold |
+| Frequency at READY against final | 1000 ppm at most | 81 ppm | extracted, wakeup, ss_cold |
+| Frequency at code 4 | 2.40 to 2.48 GHz at tt | 2.450 GHz | extracted, wakeup, tt |
 | Lowest frequency reached | 2.40 GHz at most | 2.287 GHz | extracted, tuning, ff_hot |
-| Highest frequency reached | 2.48 GHz at least | 2.530 GHz | extracted, tuning, ss_hot |
-| Least overlap of adjacent codes | 0 at least | 30.1 MHz | extracted, tuning, ss_cold |
-| Differential swing into the divider, 1, 2 and 4 cores | 300 mV at least | 480 mV | extracted, swing, ff_hot |
+| Highest frequency reached | 2.48 GHz at least | 2.551 GHz | extracted, tuning, ss_hot |
+| Least overlap of adjacent codes | 0 at least | 26.9 MHz | extracted, tuning, ss_cold |
+| Differential swing into the divider, 1, 2 and 4 cores | 300 mV at least | 483 mV | extracted, swing, ff_hot |
 | Power, four cores | 35 mW at most | 26.9 mW | extracted, swing, tt |
 | Power-down current, CLK running | 5 uA at most | 0.57 uA | extracted, pdcur, ff_hot |
 | Largest voltage across a 1.8 V device | 1.98 V at most | 1.93 V at tt, 2.057 V at ff_hot | extracted, wakeup and swing; open at ff_hot |
-| Model amplitude against the transistors | 15 % at most | 11.1 % | model and extracted, model, ss_cold |
+| Model amplitude against the transistors | 15 % at most | 12.5 % | model and extracted, model, ss_cold |
 | Phase noise at 1 MHz, one core less four | 4.5 dB at least | 6.02 dB | model estimate, model, ss_cold |
-| Phase noise at 1 MHz, one core | -117 dBc/Hz (stretch) | -119.4 dBc/Hz | model estimate, model, ss_hot |
-| Phase noise at 1 MHz, four cores | -123 dBc/Hz (stretch) | -125.5 dBc/Hz | model estimate, model, ss_hot |
+| Phase noise at 1 MHz, one core | -117 dBc/Hz (stretch) | -119.7 dBc/Hz | model estimate, model, ff_hot |
+| Phase noise at 1 MHz, four cores | -123 dBc/Hz (stretch) | -125.7 dBc/Hz | model estimate, model, ff_hot |
+| Tank Q, resistance extracted | 8 at least (our own) | 8.28 | array with its wiring resistance, tankq, ff_hot |
 
 The wake-up, phase and precharge figures also hold in eight fixed-seed mismatch samples at tt and at ss_cold
 (README, results). The largest device voltage is 1.93 V at tt but 2.057 V at ff_hot, on wake-up edges where
@@ -118,18 +119,18 @@ The IREF pin adds 50 uA. VTANK carries the tails' current, VDD the bias, buffer,
 
 | Cores | VDD | VTANK | Power |
 |---|---|---|---|
-| 1 | 3.62 mA | 4.61 mA | 11.2 mW |
-| 2 | 3.95 mA | 9.24 mA | 16.4 mW |
-| 4 | 4.66 mA | 18.46 mA | 26.9 mW |
+| 1 | 3.63 mA | 4.60 mA | 11.2 mW |
+| 2 | 3.96 mA | 9.20 mA | 16.4 mW |
+| 4 | 4.67 mA | 18.42 mA | 26.9 mW |
 
-At ff_hot four cores take 5.16 mA from VDD and 19.79 mA from VTANK (31.1 mW). In power-down the whole macro
+At ff_hot four cores take 5.15 mA from VDD and 19.84 mA from VTANK (31.1 mW). In power-down the whole macro
 takes 0.57 uA at ff_hot with CLK running.
 
 ## Frequency at READY
 
 READY rises 47 ns after PD falls. By then the four cores run within 100 ppm of their final frequency at every
-corner. With code 4 and mid VTUNE, the final frequency is 2.435 GHz at tt, 2.390 GHz at ss_cold, 2.487 GHz at
-ff_hot and 2.358 GHz at ss_hot (extracted, wakeup). The bank and VTUNE bring every corner into the band.
+corner. With code 4 and mid VTUNE, the final frequency is 2.450 GHz at tt, 2.410 GHz at ss_cold, 2.492 GHz at
+ff_hot and 2.374 GHz at ss_hot (extracted, wakeup). The bank and VTUNE bring every corner into the band.
 
 ## Phase noise
 
@@ -142,16 +143,16 @@ frequencies from a seeded mismatch run.
 
 | Figure at 1 MHz (estimate) | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| One core | -120.0 | -120.6 | -119.7 | -119.4 dBc/Hz |
-| Two cores | -123.1 | -123.6 | -122.8 | -122.5 dBc/Hz |
-| Four cores | -126.1 | -126.6 | -125.8 | -125.5 dBc/Hz |
-| Noise factor F | 9.3 | 9.2 | 9.4 | 7.7 |
-| Tank R_p, Q | 344 ohm, 8.9 | 336 ohm, 8.8 | 355 ohm, 9.0 | 321 ohm, 8.6 |
-| R_eq of a ring switch | 33 ohm | 123 ohm | 21 ohm | 81 ohm |
-| Coupling bandwidth | 712 MHz | 187 MHz | 1182 MHz | 274 MHz |
+| One core | -120.1 | -120.7 | -119.7 | -119.8 dBc/Hz |
+| Two cores | -123.1 | -123.8 | -122.7 | -122.8 dBc/Hz |
+| Four cores | -126.2 | -126.8 | -125.7 | -125.8 dBc/Hz |
+| Noise factor F | 9.9 | 9.7 | 10.2 | 8.1 |
+| Tank R_p, Q | 358 ohm, 9.2 | 352 ohm, 9.2 | 366 ohm, 9.2 | 340 ohm, 9.0 |
+| R_eq of a ring switch | 35 ohm | 115 ohm | 22 ohm | 80 ohm |
+| Coupling bandwidth | 696 MHz | 205 MHz | 1130 MHz | 284 MHz |
 
-The noise factor is about 9, well above the plan's 2.5, because the tail's noise reaches the tank once the
-pair has switched (about 85 % of the device noise). The coupling penalty is under 0.001 dB at every corner,
+The noise factor is 8 to 10, well above the plan's 2.5, because the tail's noise reaches the tank once the
+pair has switched. The coupling penalty is under 0.001 dB at every corner,
 so four cores keep the full 6.0 dB.
 
 ## Model
@@ -159,9 +160,9 @@ so four cores keep the full 6.0 dB.
 The Verilog-A model (`model/ciera_osc.va`) has four parallel tanks with the inductance of `ciera_ind` and the
 capacitance and loss of the whole tank at the code, each with a negative conductance fitted to the pair's DC
 current against its differential voltage, and the ring's like nodes coupled through R_eq. Its amplitude reads
-2 to 11 % below the transistors' (1.9 % at ff_hot, 11.1 % at ss_cold), because the pair gives 7.5 % (tt) to
-13.5 % (ss_cold) more current at 2.44 GHz than its DC curve, as the tail's common node swings at twice the
-carrier.
+1 to 13 % below the transistors' (0.6 % at ff_hot, 12.5 % at ss_cold). A study on the first drawing of the
+array found the pair giving 7.5 % (tt) to 13.5 % (ss_cold) more current at 2.44 GHz than its DC curve, as the
+tail's common node swings at twice the carrier.
 
 ## Sequencer
 

@@ -617,4 +617,7 @@ extraction thus gave each core's tail node 1,290 um2 of junction against the 161
 VTUNE 14,200 um2 against 418 um2. Our extraction now merges the fingers itself, with each merged
 transistor carrying its fingers' mean areas, so that the fingers sum to what Magic wrote. The model bench at
 ss_cold then reads 12.5 % (1100 against 962 mV). Magic's own double count stays, as in signoff's extraction:
-the node total on the dummy comes on top of the areas it writes on the pair's and the tail's fingers.
+the node total on the dummy comes on top of the areas it writes on the pair's and the tail's fingers. The
+mended areas also moved code 4 at tt on the wake-up bench from 2.440 to 2.450 GHz; the band was left where it
+is: the tuning still reaches 71 MHz above the band's top edge and 113 MHz below its bottom edge (CI run of
+7275a00).
