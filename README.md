@@ -160,7 +160,7 @@ N bands swapped at its edges) is caught by LVS. Figures of the CI run of commit 
 | Tank R_p and resonance, pairs off | 327 ohm, 2.497 GHz | 320 ohm, 2.429 GHz | 335 ohm, 2.577 GHz |
 
 The array bench runs with a stiffer tail bias than the macro's (design failures, "Array bench on the
-resistance extraction"), so its frequencies sit above the wake-up bench's. The resistance costs about 21
+resistance extraction"), so its frequencies sit above the wake-up bench's. The resistance costs 19 to 21
 CPU-minutes in CI: each array run took about 6 minutes and each tank-Q run about 1 minute (wall time of
 single-thread ngspice runs, two at a time), against about 100 s for an array run on our merged extraction.
 
@@ -196,15 +196,15 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone of commit 7275a00, with an empty HOME and benches on the extracted
-array, took 91.6 minutes on eight cores and 176.5 CPU-minutes (174.8 user and 1.8 sys under `time`), within the
-180 CPU-minutes allowed for a machine of two cores. The machine ran up to four other single-thread simulations
-beside it for most of that run, which slows runs that share it (below). `make test` runs two benches at a
-time, or one on a machine of one core. Summed over the run folders (wall time of single-thread ngspice runs),
-the 20 wake-up runs took 65.4 minutes (about 196 s each), the 12 swing runs 38.5, the four tuning runs 17.8,
-the two wakeup_vtune runs 7.3, rcouple 6.9, the model bench 3.2 and pdcur 2.0; the array's configuration took
-about 23 minutes (21 of them its resistance-extracted array and tank-Q runs, 1 its extraction), and the faults
-4 minutes.
+The whole of `.ci/run` on a clean clone of commit 08029ba (the same circuits, benches and checks as 7275a00,
+whose figures are above), with an empty HOME and benches on the extracted array, took 86.5 minutes on eight
+cores and 167.6 CPU-minutes (165.9 user and 1.7 sys under `time`), within the 180 CPU-minutes allowed for a
+machine of two cores. One or two other single-thread simulations shared the machine for most of that run; the
+run of 7275a00, beside up to four, took 176.5 CPU-minutes. `make test` runs two benches at a time, or one on a
+machine of one core. Summed over the run folders of 08029ba (wall time of single-thread ngspice runs), the 20
+wake-up runs took 63.9 minutes (about 192 s each), the 12 swing runs 38.4, the four tuning runs 17.3, the two
+wakeup_vtune runs 6.0, rcouple 5.7, the model bench 2.6 and pdcur 2.3; the array's resistance-extracted array
+and tank-Q runs took 18.9 minutes, its extraction about 1, and the faults about 4.
 
 Runs that share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s
 on average with four copies running and 109 s with eight. rcouple runs at a 10 ps step ceiling, which read reff
