@@ -196,15 +196,16 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone of commit 08029ba (the same circuits, benches and checks as 7275a00,
-whose figures are above), with an empty HOME and benches on the extracted array, took 86.5 minutes on eight
-cores and 167.6 CPU-minutes (165.9 user and 1.7 sys under `time`), within the 180 CPU-minutes allowed for a
-machine of two cores. One or two other single-thread simulations shared the machine for most of that run; the
-run of 7275a00, beside up to four, took 176.5 CPU-minutes. `make test` runs two benches at a time, or one on a
-machine of one core. Summed over the run folders of 08029ba (wall time of single-thread ngspice runs), the 20
-wake-up runs took 63.9 minutes (about 192 s each), the 12 swing runs 38.4, the four tuning runs 17.3, the two
-wakeup_vtune runs 6.0, rcouple 5.7, the model bench 2.6 and pdcur 2.3; the array's resistance-extracted array
-and tank-Q runs took 18.9 minutes, its extraction about 1, and the faults about 4.
+The whole of `.ci/run` on a clean clone of commit 4920422 (the same circuits, benches and checks as 7275a00,
+whose figures are above), with an empty HOME, benches on the extracted array and nothing else running on the
+machine, took 85.1 minutes on eight cores and 165.2 CPU-minutes (163.3 user and 1.8 sys under `time`), within
+the 180 CPU-minutes allowed for a machine of two cores. Runs of 08029ba and 7275a00, with one or two and up to
+four other single-thread simulations beside them, took 167.6 and 176.5 CPU-minutes. `make test` runs two
+benches at a time, or one on a machine of one core. Summed over the run folders of 4920422 (wall time of
+single-thread ngspice runs), the 20 wake-up runs took 67.6 minutes (about 203 s each), the 12 swing runs 33.1,
+the four tuning runs 17.5, the two wakeup_vtune runs 6.7, rcouple 5.0, the model bench 2.3 and pdcur 1.5; the
+array's resistance-extracted array and tank-Q runs took 18.8 minutes, its extraction about 1, and the faults
+about 3.5.
 
 Runs that share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s
 on average with four copies running and 109 s with eight. rcouple runs at a 10 ps step ceiling, which read reff
