@@ -389,3 +389,24 @@ numbers of the design review's table "Review of the drawn array, the model and t
 The macro has no feedback amplifier and no self-biased block, so no loop-gain or start-up bench of its own
 is needed. The bias mirrors copy IREF from outside, the precharge is a switched diode replica, the buffer is
 open loop, and the cores' start-up is judged by the wake-up rows at every corner and in mismatch.
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 26 8 22 18
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, with its figure
+   * - 26
+     - Documents misstate READY and device voltage
+     - Pin tables: READY at the tenth edge after any CORES change, not the eleventh. README, datasheet:
+       ff_hot miss on wake-up edges alone; hold lines also pass 1.98 V in steady state.
+     - moderate
+     - Corrected
+     - none

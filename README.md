@@ -73,10 +73,12 @@ bench and the corner where the worst value fell. Rows still open are in `signoff
 | Least tank Q, resistance extracted (our own row, array configuration) | 8 at least | 8.28 | tankq, ff_hot, resistance extracted | met |
 
 At the pins the macro takes 11.2 mW with one core, 16.4 mW with two and 26.9 mW with four (swing, tt,
-extracted). The device-voltage misses at ff_hot are steps past a rail on wake-up edges, where VDD equals the
-1.98 V limit: the NMOS that lifts the fast VG string (its gate carried 77 mV above VDD as the string comes
-up), PRE_B, the cores' hold lines and some twenty logic lines that pass VDD by 1 to 80 mV. The design failures
-note says what was mended on the way from 2.13 V, the three recorded attempts, and why the row stays open.
+extracted). The device-voltage misses at ff_hot, where VDD equals the 1.98 V limit, are steps past a rail on
+wake-up edges and, in steady state, the cores' varactor hold lines, which ripple below VSS every cycle while CEN
+sits at VDD. On the wake-up edges they are the NMOS that lifts the fast VG string (its gate carried 77 mV above
+VDD as the string comes up), PRE_B, the cores' hold lines and some twenty logic lines that pass VDD by 1 to
+80 mV. The design failures note says what was mended on the way from 2.13 V, the three recorded attempts, and
+why the row stays open.
 
 The coupling row judges the resistance over the whole cycle (reff_ohm) against the phase pull of a detuned
 pair, calibrated on resistor-coupled pairs at the same codes. R_eq of equation 5.15 of the multicore
@@ -301,7 +303,7 @@ row, misses too.
 | BANK[2:0] | input | capacitor bank code common to every core; code 0 is the highest frequency |
 | VTUNE | input | varactor control, 0 V to VDD; frequency falls as VTUNE rises |
 | CLK | input | 200 MHz sequencer clock; it may keep running in power-down |
-| READY | output | timed flag, high from the tenth clock edge after PD falls or CORES changes |
+| READY | output | timed flag, high from the tenth clock edge after PD falls; a change of CORES that changes the number of running cores drops it at the third edge and raises it at the eleventh |
 | LOP, LON | output | CML buffer outputs into the divide-by-two input stage |
 
 READY is a count of clock edges, not an amplitude detector, so it is only valid with IREF present and settled
@@ -322,8 +324,10 @@ tails' current density, and PRE copies 3 mA from that diode through cascoded mir
 the tail. At the third edge the enabled tails and links are switched in. Every core's enable edge kicks its
 P node through a small MIM, so all cores start from the same state, and each core holds its varactor gates at
 VG until that edge. PRE falls at the fifth edge, leaving the mirror to hold the tails within 1 % of their
-final current (3.3 % in the mismatch samples), and READY rises at the tenth. A change of CORES while awake runs the same count again from the
-third edge.
+final current (3.3 % in the mismatch samples), and READY rises at the tenth. A change of CORES that changes the
+number of running cores drops READY and raises PRE at the third edge after it, applies the new enables at the
+fourth and raises READY at the eleventh. CORES 10 and 11 both run four cores, and a change between them leaves
+READY high.
 
 ## Files
 

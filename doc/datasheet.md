@@ -40,7 +40,7 @@ ss_hot (slow, high, 1.62 V, VTANK 0.95 V, 85 C).
 | BANK[2:0] | input | capacitor bank code common to every core; code 0 is the highest frequency |
 | VTUNE | input | varactor control, 0 V to VDD; the frequency falls as VTUNE rises |
 | CLK | input | sequencer clock |
-| READY | output | high from the tenth clock edge after PD falls or CORES changes |
+| READY | output | high from the tenth clock edge after PD falls; a change of CORES that changes the number of running cores drops it at the third edge and raises it at the eleventh |
 | P0, N0 to P3, N3 | inductor | tank nodes of the drawn array, one inductor between each pair with its centre tap on VTANK (inside `ciera_top` in simulation) |
 | LOP, LON | output | CML buffer outputs |
 
@@ -57,8 +57,9 @@ toggles in power-down.
 | 10 | READY rises |
 
 With PD released up to one period before an edge, READY rises at most 50.5 ns after PD falls. A change of
-CORES while awake drops READY, raises PRE, applies the new enables at the next edge and repeats the count from
-the third edge.
+CORES that changes the number of running cores passes a two-flop synchroniser: READY falls and PRE rises at the
+third edge after the change, the new enables come at the fourth and READY rises at the eleventh. CORES 10 and 11
+both run four cores, and a change between them leaves READY high.
 
 READY is a count of clock edges, not an amplitude detector. It is valid only when IREF is present and settled
 before PD falls. If IREF is missing or still settling, READY rises at the tenth edge over cores that have not
@@ -110,7 +111,8 @@ blocks as schematic, "model" the Verilog-A model and its Leeson estimate.
 
 The wake-up, phase and precharge figures also hold in eight fixed-seed mismatch samples at tt and at ss_cold
 (README, results). The largest device voltage is 1.93 V at tt but 2.057 V at ff_hot, on wake-up edges where
-VDD itself equals the 1.98 V limit. That row is open.
+VDD itself equals the 1.98 V limit, and above 1.98 V in steady state there too (the cores' varactor hold
+lines). That row is open.
 
 ## Current at each core count
 
