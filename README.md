@@ -198,16 +198,17 @@ gives PD a 3 ns pulse.
 
 ### Run time
 
-The whole of `.ci/run` on a clean clone of commit 4920422 (the same circuits, benches and checks as 7275a00,
-whose figures are above), with an empty HOME, benches on the extracted array and nothing else running on the
-machine, took 85.1 minutes on eight cores and 165.2 CPU-minutes (163.3 user and 1.8 sys under `time`), within
-the 180 CPU-minutes allowed for a machine of two cores. Runs of 08029ba and 7275a00, with one or two and up to
-four other single-thread simulations beside them, took 167.6 and 176.5 CPU-minutes. `make test` runs two
-benches at a time, or one on a machine of one core. Summed over the run folders of 4920422 (wall time of
-single-thread ngspice runs), the 20 wake-up runs took 67.6 minutes (about 203 s each), the 12 swing runs 33.1,
-the four tuning runs 17.5, the two wakeup_vtune runs 6.7, rcouple 5.0, the model bench 2.3 and pdcur 1.5; the
-array's resistance-extracted array and tank-Q runs took 18.8 minutes, its extraction about 1, and the faults
-about 3.5.
+The whole of `.ci/run` on a clean clone of commit 0f43254 (the same circuits, benches and checks as 7275a00,
+whose figures are above), beside the shared folder that holds the lock, with an empty HOME, benches on the
+extracted array and nothing else running on the machine, took 95.5 minutes on eight cores and 184.4
+CPU-minutes (182.3 user and 2.1 sys under `time`). That is over the 180 CPU-minutes allowed for a machine of
+two cores, and it stays open. A clean clone of the same commit without the shared folder beside it took 96.7
+minutes and 187.0 CPU-minutes. The same checks took 165.2 CPU-minutes on a clean clone of 4920422 in an
+earlier session; here every bench ran longer on the same decks. `make test` runs two benches at a time, or one
+on a machine of one core. Summed over the run folders of 0f43254 (wall time of single-thread ngspice runs),
+the 20 wake-up runs took 74.1 minutes (about 222 s each), the 12 swing runs 35.4, the four tuning runs 18.0,
+the two wakeup_vtune runs 7.8, rcouple 7.1 and pdcur 2.3; the array's resistance-extracted array and tank-Q
+runs took 12.8 minutes, its extraction 1.3, and the faults 4.7.
 
 Runs that share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s
 on average with four copies running and 109 s with eight. rcouple runs at a 10 ps step ceiling, which read reff

@@ -621,3 +621,12 @@ the node total on the dummy comes on top of the areas it writes on the pair's an
 mended areas also moved code 4 at tt on the wake-up bench from 2.440 to 2.450 GHz; the band was left where it
 is: the tuning still reaches 71 MHz above the band's top edge and 113 MHz below its bottom edge (CI run of
 7275a00).
+
+## CI at 184 CPU-minutes with no bench changed (open)
+
+Two clean-clone runs of 0f43254, a commit that changed documents only, took 187.0 and 184.4 CPU-minutes against
+the 180 allowed, where the same circuits, benches and checks took 165.2 on a clean clone of 4920422 in an
+earlier session. Summed over the run folders, every bench ran longer on the same decks: the wake-up runs 74.1
+minutes against 67.6, swing 35.4 against 33.1, wakeup_vtune 7.8 against 6.7, rcouple 7.1 against 5.0. The
+load stayed at the two benches that `make test` runs at a time. Why the decks ran slower was not found, and
+no cut was made: the budget needs its margin back from the benches, the wake-up runs first.
