@@ -208,7 +208,7 @@ earlier session; here every bench ran longer on the same decks. `make test` runs
 on a machine of one core. Summed over the run folders of 0f43254 (wall time of single-thread ngspice runs),
 the 20 wake-up runs took 74.1 minutes (about 222 s each), the 12 swing runs 35.4, the four tuning runs 18.0,
 the two wakeup_vtune runs 7.8, rcouple 7.1 and pdcur 2.3; the array's resistance-extracted array and tank-Q
-runs took 12.8 minutes, its extraction 1.3, and the faults 4.7.
+runs took 20.3 minutes, its extraction check 1.3 and the fault checks 4.7.
 
 Runs that share the machine slow each other down: the same 30 ns wake-up deck took 80 s of CPU time alone, 94 s
 on average with four copies running and 109 s with eight. rcouple runs at a 10 ps step ceiling, which read reff
